@@ -1,0 +1,72 @@
+* =============================================================================
+* macro_pins.sp                 Pin drivers and loads around the macro
+* =============================================================================
+
+* clock through a kit buffer
+xclk_drv  clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+
+* inputs through a source resistance
+rrst  rst_src rst_n 100
+rcs   cs_src  cs    100
+rwe   we_src  we    100
+ra0   a0_src  a0    100
+ra1   a1_src  a1    100
+ra2   a2_src  a2    100
+ra3   a3_src  a3    100
+rtm0  tm0_src tm0   100
+rtm1  tm1_src tm1   100
+rd0   d0_src  d0    100
+rd1   d1_src  d1    100
+rd2   d2_src  d2    100
+rd3   d3_src  d3    100
+rd4   d4_src  d4    100
+rd5   d5_src  d5    100
+rd6   d6_src  d6    100
+rd7   d7_src  d7    100
+rd8   d8_src  d8    100
+rd9   d9_src  d9    100
+rd10  d10_src d10   100
+rd11  d11_src d11   100
+rd12  d12_src d12   100
+rd13  d13_src d13   100
+rd14  d14_src d14   100
+rd15  d15_src d15   100
+
+* each dout loaded by a kit buffer input and 5 fF of wire
+xload0   dout0  vss vss vdd vdd load0  sky130_fd_sc_hd__buf_2
+xload1   dout1  vss vss vdd vdd load1  sky130_fd_sc_hd__buf_2
+xload2   dout2  vss vss vdd vdd load2  sky130_fd_sc_hd__buf_2
+xload3   dout3  vss vss vdd vdd load3  sky130_fd_sc_hd__buf_2
+xload4   dout4  vss vss vdd vdd load4  sky130_fd_sc_hd__buf_2
+xload5   dout5  vss vss vdd vdd load5  sky130_fd_sc_hd__buf_2
+xload6   dout6  vss vss vdd vdd load6  sky130_fd_sc_hd__buf_2
+xload7   dout7  vss vss vdd vdd load7  sky130_fd_sc_hd__buf_2
+xload8   dout8  vss vss vdd vdd load8  sky130_fd_sc_hd__buf_2
+xload9   dout9  vss vss vdd vdd load9  sky130_fd_sc_hd__buf_2
+xload10  dout10 vss vss vdd vdd load10 sky130_fd_sc_hd__buf_2
+xload11  dout11 vss vss vdd vdd load11 sky130_fd_sc_hd__buf_2
+xload12  dout12 vss vss vdd vdd load12 sky130_fd_sc_hd__buf_2
+xload13  dout13 vss vss vdd vdd load13 sky130_fd_sc_hd__buf_2
+xload14  dout14 vss vss vdd vdd load14 sky130_fd_sc_hd__buf_2
+xload15  dout15 vss vss vdd vdd load15 sky130_fd_sc_hd__buf_2
+cwire0   dout0  vss 5f
+cwire1   dout1  vss 5f
+cwire2   dout2  vss 5f
+cwire3   dout3  vss 5f
+cwire4   dout4  vss 5f
+cwire5   dout5  vss 5f
+cwire6   dout6  vss 5f
+cwire7   dout7  vss 5f
+cwire8   dout8  vss 5f
+cwire9   dout9  vss 5f
+cwire10  dout10 vss 5f
+cwire11  dout11 vss 5f
+cwire12  dout12 vss 5f
+cwire13  dout13 vss 5f
+cwire14  dout14 vss 5f
+cwire15  dout15 vss 5f
+
+* macro
+xsram clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
++ d13 d14 d15 tm0 tm1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
++ dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss sram16x16
