@@ -18,7 +18,7 @@ all: build
 # Generated stimulus and initial states
 # -----------------------------------------------------------------------------
 
-SEQUENCES := typical critical single_read
+SEQUENCES := typical critical single_read test_modes energy
 STIMULUS  := $(foreach name,$(SEQUENCES),$(STIM)/$(name).sp $(STIM)/$(name).json)
 
 $(STIM)/%.sp $(STIM)/%.json: scripts/stimulus.py
@@ -33,7 +33,18 @@ $(STIM)/init_critical.sp: scripts/gen_array_init.py
 	mkdir -p $(STIM)
 	$(PYTHON) scripts/gen_array_init.py xsram.xcore --pattern 2 > $@
 
-build: sequencer $(STIMULUS) $(STIM)/init_checkerboard.sp $(STIM)/init_critical.sp
+$(STIM)/init_split.sp: scripts/gen_array_init.py
+	mkdir -p $(STIM)
+	$(PYTHON) scripts/gen_array_init.py xsram.xcore --pattern 2 --split > $@
+
+$(STIM)/init_core.sp: scripts/gen_array_init.py
+	mkdir -p $(STIM)
+	$(PYTHON) scripts/gen_array_init.py xcore --pattern 2 > $@
+
+INITS := $(STIM)/init_checkerboard.sp $(STIM)/init_critical.sp $(STIM)/init_split.sp \
+         $(STIM)/init_core.sp
+
+build: sequencer $(STIMULUS) $(INITS)
 
 # -----------------------------------------------------------------------------
 # Runs

@@ -2,8 +2,11 @@
 * macro_pins.sp                 Pin drivers and loads around the macro
 * =============================================================================
 
+* Drivers and loads have their own supply, so only the macro's current
+* is drawn from vdd.
+
 * clock through a kit buffer
-xclk_drv  clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+xclk_drv  clk_src vss vss vdd_pins vdd_pins clk sky130_fd_sc_hd__clkbuf_4
 
 * inputs through a source resistance
 rrst  rst_src rst_n 100
@@ -33,22 +36,22 @@ rd14  d14_src d14   100
 rd15  d15_src d15   100
 
 * each dout loaded by a kit buffer input and 5 fF of wire
-xload0   dout0  vss vss vdd vdd load0  sky130_fd_sc_hd__buf_2
-xload1   dout1  vss vss vdd vdd load1  sky130_fd_sc_hd__buf_2
-xload2   dout2  vss vss vdd vdd load2  sky130_fd_sc_hd__buf_2
-xload3   dout3  vss vss vdd vdd load3  sky130_fd_sc_hd__buf_2
-xload4   dout4  vss vss vdd vdd load4  sky130_fd_sc_hd__buf_2
-xload5   dout5  vss vss vdd vdd load5  sky130_fd_sc_hd__buf_2
-xload6   dout6  vss vss vdd vdd load6  sky130_fd_sc_hd__buf_2
-xload7   dout7  vss vss vdd vdd load7  sky130_fd_sc_hd__buf_2
-xload8   dout8  vss vss vdd vdd load8  sky130_fd_sc_hd__buf_2
-xload9   dout9  vss vss vdd vdd load9  sky130_fd_sc_hd__buf_2
-xload10  dout10 vss vss vdd vdd load10 sky130_fd_sc_hd__buf_2
-xload11  dout11 vss vss vdd vdd load11 sky130_fd_sc_hd__buf_2
-xload12  dout12 vss vss vdd vdd load12 sky130_fd_sc_hd__buf_2
-xload13  dout13 vss vss vdd vdd load13 sky130_fd_sc_hd__buf_2
-xload14  dout14 vss vss vdd vdd load14 sky130_fd_sc_hd__buf_2
-xload15  dout15 vss vss vdd vdd load15 sky130_fd_sc_hd__buf_2
+xload0   dout0  vss vss vdd_pins vdd_pins load0  sky130_fd_sc_hd__buf_2
+xload1   dout1  vss vss vdd_pins vdd_pins load1  sky130_fd_sc_hd__buf_2
+xload2   dout2  vss vss vdd_pins vdd_pins load2  sky130_fd_sc_hd__buf_2
+xload3   dout3  vss vss vdd_pins vdd_pins load3  sky130_fd_sc_hd__buf_2
+xload4   dout4  vss vss vdd_pins vdd_pins load4  sky130_fd_sc_hd__buf_2
+xload5   dout5  vss vss vdd_pins vdd_pins load5  sky130_fd_sc_hd__buf_2
+xload6   dout6  vss vss vdd_pins vdd_pins load6  sky130_fd_sc_hd__buf_2
+xload7   dout7  vss vss vdd_pins vdd_pins load7  sky130_fd_sc_hd__buf_2
+xload8   dout8  vss vss vdd_pins vdd_pins load8  sky130_fd_sc_hd__buf_2
+xload9   dout9  vss vss vdd_pins vdd_pins load9  sky130_fd_sc_hd__buf_2
+xload10  dout10 vss vss vdd_pins vdd_pins load10 sky130_fd_sc_hd__buf_2
+xload11  dout11 vss vss vdd_pins vdd_pins load11 sky130_fd_sc_hd__buf_2
+xload12  dout12 vss vss vdd_pins vdd_pins load12 sky130_fd_sc_hd__buf_2
+xload13  dout13 vss vss vdd_pins vdd_pins load13 sky130_fd_sc_hd__buf_2
+xload14  dout14 vss vss vdd_pins vdd_pins load14 sky130_fd_sc_hd__buf_2
+xload15  dout15 vss vss vdd_pins vdd_pins load15 sky130_fd_sc_hd__buf_2
 cwire0   dout0  vss 5f
 cwire1   dout1  vss 5f
 cwire2   dout2  vss 5f
@@ -65,8 +68,3 @@ cwire12  dout12 vss 5f
 cwire13  dout13 vss 5f
 cwire14  dout14 vss 5f
 cwire15  dout15 vss 5f
-
-* macro
-xsram clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
-+ d13 d14 d15 tm0 tm1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
-+ dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss sram16x16

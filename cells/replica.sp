@@ -38,16 +38,12 @@ cdwl      dwl vss 30f
 
 * The lead makes the wordline-to-sae interval follow the dummy bitline
 * delay alone, so the split tracks the cell and mode 01 halves it.
-xlead1    go       lead1    vdd vss inv   wn=0.42 wp=0.84
-xlead2    lead1    lead2    vdd vss inv   wn=0.42 wp=0.84
-xlead3    lead2    lead3    vdd vss inv   wn=0.42 wp=0.84
-xlead4    lead3    lead4    vdd vss inv   wn=0.42 wp=0.84
-xlead5    lead4    lead5    vdd vss inv   wn=0.42 wp=0.84
-xlead6    lead5    lead6    vdd vss inv   wn=0.42 wp=0.84
-xlead7    lead6    lead7    vdd vss inv   wn=0.42 wp=0.84
-xlead8    lead7    lead8    vdd vss inv   wn=0.42 wp=0.84
-xlead9    lead8    lead9    vdd vss inv   wn=0.42 wp=0.84
-xlead10   lead9    go_late  vdd vss inv   wn=0.42 wp=0.84
+xlead1    go       lead1    vdd vss inv   wn=0.84 wp=0.42
+xlead2    lead1    lead2    vdd vss inv   wn=0.84 wp=0.42
+xlead3    lead2    lead3    vdd vss inv   wn=0.84 wp=0.42
+xlead4    lead3    lead4    vdd vss inv   wn=0.84 wp=0.42
+xlead5    lead4    lead5    vdd vss inv   wn=0.84 wp=0.42
+xlead6    lead5    go_late  vdd vss inv   wn=0.84 wp=0.42
 
 xwlen_nand go_late done_n wlen_n vdd vss nand2 wn=0.84 wp=0.84
 * drives 16 wordline gates and the wlen wire
@@ -119,9 +115,9 @@ xsae2     sae_n    sae      vdd vss inv   wn=2.52 wp=5.04
 
 * Rises from the middle of the lead chain, after the precharge is off and
 * before the wordline, and falls two stages after wlen.
-xlead_inv  lead6   lead6_n  vdd vss inv   wn=0.42 wp=0.84
+xlead_inv  lead4   lead4_n  vdd vss inv   wn=0.42 wp=0.84
 xwlen_mon  wlen    wlen_n2  vdd vss inv   wn=0.42 wp=0.84
-xwr_hold   lead6_n wlen_n2 wr_hold vdd vss nand2 wn=0.42 wp=0.84
+xwr_hold   lead4_n wlen_n2 wr_hold vdd vss nand2 wn=0.42 wp=0.84
 xwen_nand  cs_l we_l wr_hold wen_n vdd vss nand3 wn=0.84 wp=0.84
 xwen_drv  wen_n    wen      vdd vss inv   wn=1.26 wp=2.52
 

@@ -48,10 +48,30 @@ def single_read_sequence(row=15):
     return [("idle", 0, 0), ("read", row, None)]
 
 
+def test_mode_sequence(row=15, word=0x5555, other=14):
+    # Rows 14 and 15 hold their initial states, so no write precedes the
+    # reads. The read of row 14 makes every dout bit move in the mode 11 read
+    # of row 15 that follows it.
+    cycles = [("idle", 0, 0)]
+    cycles += [("read", row, word, mode) for mode in (0, 1, 2)]
+    cycles += [("read", other, invert(word), 3), ("read", row, word, 3)]
+    return cycles
+
+
+def energy_sequence(row=15, other=14):
+    # Alternate rows of opposite data, so every dout bit moves in each read.
+    cycles = [("idle", 0, 0)]
+    for _ in range(2):
+        cycles += [("read", row, 0x5555), ("read", other, 0xAAAA)]
+    return cycles
+
+
 SEQUENCES = {
     "typical": typical_sequence,
     "critical": critical_sequence,
     "single_read": single_read_sequence,
+    "test_modes": test_mode_sequence,
+    "energy": energy_sequence,
 }
 
 
@@ -60,13 +80,17 @@ SEQUENCES = {
 # -----------------------------------------------------------------------------
 
 def pin_levels(cycles):
-    levels = {"cs": [], "we": []}
+    levels = {"cs": [], "we": [], "tm0": [], "tm1": []}
     for bit in range(4):
         levels["a%d" % bit] = []
     for bit in range(WIDTH):
         levels["d%d" % bit] = []
     previous_data = 0
-    for operation, row, word in cycles:
+    for cycle in cycles:
+        operation, row, word = cycle[:3]
+        mode = cycle[3] if len(cycle) > 3 else 0
+        levels["tm0"].append(mode & 1)
+        levels["tm1"].append(mode >> 1)
         levels["cs"].append(0 if operation == "idle" else 1)
         levels["we"].append(1 if operation == "write" else 0)
         for bit in range(4):
@@ -119,8 +143,9 @@ def deck_lines(cycles, high_ns):
 def expected_reads(cycles):
     start = first_edge_ns()
     reads = []
-    for index, (operation, row, word) in enumerate(cycles):
-        if operation == "read":
+    for index, cycle in enumerate(cycles):
+        operation, row, word = cycle[:3]
+        if operation == "read" and word is not None:
             edge = start + index * PERIOD_NS
             reads.append({"edge_ns": edge, "sample_ns": edge + PERIOD_NS - 0.2,
                           "row": row, "word": word})
