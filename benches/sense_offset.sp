@@ -4,7 +4,7 @@ sense_offset: sense amplifier input offset of one mismatch sample
 * =============================================================================
 
 .include $ROOT/cells/sense_amp.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * -----------------------------------------------------------------------------
 * Parameters

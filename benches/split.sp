@@ -24,13 +24,20 @@ tran 50p 13n 0 50p uic
 
 let half = v(vdd)[0] / 2
 meas tran edge when v(clk)=$&half rise=2
+
+* A sample whose sae fires before the wordline rises keeps wl_rise at -1
+* and still gives its split, which is then near zero.
+let wl_rise = -1
 meas tran wl_rise when v(xsram.xcore.wl15)=$&half rise=1 td=9.5n
 meas tran sae_rise when v(xsram.xcore.sae)=$&half rise=1 td=9.5n
 meas tran bl_sae find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&half rise=1 td=9.5n
 meas tran blb_sae find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&half rise=1 td=9.5n
 let split_mv = abs(bl_sae - blb_sae) * 1e3
-let wl_ns = (wl_rise - edge) * 1e9
 let sae_ns = (sae_rise - edge) * 1e9
-print split_mv wl_ns sae_ns
+print split_mv sae_ns
+if wl_rise gt 0
+  let wl_ns = (wl_rise - edge) * 1e9
+  print wl_ns
+end
 .endc
 .end

@@ -39,9 +39,14 @@ let split_00_mv = abs(bl_00 - blb_00) * 1e3
 let split_01_mv = abs(bl_01 - blb_01) * 1e3
 let split_10_mv = abs(bl_10 - blb_10) * 1e3
 let split_11_mv = abs(bl_11 - blb_11) * 1e3
-let early_ratio = split_01_mv / split_00_mv
-let late_ratio = split_10_mv / split_00_mv
-let normal_ratio = split_11_mv / split_00_mv
-print split_00_mv split_01_mv split_10_mv split_11_mv early_ratio late_ratio normal_ratio
+print split_00_mv split_01_mv split_10_mv split_11_mv
+
+* ratios only when mode 00 developed a split, so a dead read is no crash
+if split_00_mv gt 1
+  let early_ratio = split_01_mv / split_00_mv
+  let late_ratio = split_10_mv / split_00_mv
+  let normal_ratio = split_11_mv / split_00_mv
+  print early_ratio late_ratio normal_ratio
+end
 .endc
 .end

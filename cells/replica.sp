@@ -44,6 +44,8 @@ xlead3    lead2    lead3    vdd vss inv   wn=0.84 wp=0.42
 xlead4    lead3    lead4    vdd vss inv   wn=0.84 wp=0.42
 xlead5    lead4    lead5    vdd vss inv   wn=0.84 wp=0.42
 xlead6    lead5    go_late  vdd vss inv   wn=0.84 wp=0.42
+* trim of the lead, one fifth of a stage
+clead_trim lead5 vss 2f
 
 xwlen_nand go_late done_n wlen_n vdd vss nand2 wn=0.84 wp=0.84
 * drives 16 wordline gates and the wlen wire
@@ -106,8 +108,8 @@ xdone_inv done     done_n   vdd vss inv   wn=0.64 wp=1.26
 * Sense enable
 * -----------------------------------------------------------------------------
 
-xsae1     done     sae_n    vdd vss inv   wn=0.84 wp=1.68
-xsae2     sae_n    sae      vdd vss inv   wn=2.52 wp=5.04
+xsae1     done     sae_n    vdd vss inv   wn=1.26 wp=2.52
+xsae2     sae_n    sae      vdd vss inv   wn=5.04 wp=10.08
 
 * -----------------------------------------------------------------------------
 * Write enable, held until the wordline is down

@@ -8,22 +8,22 @@
 * Sense latch
 * -----------------------------------------------------------------------------
 
-* isolation, minimum size, since its threshold mismatch reaches the input
-* scaled by only 0.014 (33 mV pair sigma adds 0.5 mV)
-xiso_t    sense    sae      bl       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xiso_c    sense_b  sae      blb      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* isolation, 1.68 um so the latch nodes follow a bitline falling at 8 mV/ps
+* within about 30 ps at ss. Its mismatch reaches the input scaled by 0.014.
+xiso_t    sense    sae      bl       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xiso_c    sense_b  sae      blb      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * load pair, 1.0/0.15 to restore the winning node after the common-mode
 * droop. It turns on after the decision, so its 21 mV pair sigma adds 0.7 mV.
 xlat_pt   sense    sense_b  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlat_pc   sense_b  sense    vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, 4.0/0.3: 3.356 mV um x geometry factor 1.29 / sqrt(1.2 um2)
-* is 3.96 mV per device, 5.9 mV at the input with the other pairs included.
+* input pair, 3.0/0.3: 3.356 mV um x geometry factor 1.29 / sqrt(0.9 um2)
+* is 4.6 mV per device, about 6 mV at the input with the other pairs.
 * Its gate area sets most of this block's read energy, so it is no larger.
 * L of 0.3 rather than longer keeps the regeneration fast at ss.
-xlat_nt   sense    sense_b  tail     vss  sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlat_nc   sense_b  sense    tail     vss  sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlat_nt   sense    sense_b  tail     vss  sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlat_nc   sense_b  sense    tail     vss  sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * tail, small to keep the sae load of 16 columns moderate
 xtail     tail     sae      vss      vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98

@@ -14,10 +14,15 @@ Symptom: with a lead of four inverters the wordline-to-sae interval was 194 ps a
 Cause: the bitline falls at about 8 mV/ps at tt, so one inverter delay of the lead is worth about 200 mV of split, and the lead and the fixed delay F are made of different gates. The wordline path rises through two heavily loaded PMOS stages, so its delay moves with the PMOS corner while the lead chain did not.
 Fix, partly: the lead chain is six inverters with strong NMOS and weak PMOS, so its delay follows the PMOS corner like the wordline path. The nominal splits are now 78 to 628 mV over the five corners (split runs without mismatch). The spread across corners is still too large for the split ratio goal, and the row stays in signoff/pending.
 
+**Reads inverted at ss and sf.**
+Symptom: the first whole run of critical_path read 0 of 32 bits at ss and sf, each read returning the data of the read before. At ss the bitlines had split by 134 mV when sae rose, while the latch nodes inside the sense amplifier had moved by 1 mV.
+Cause: minimum isolation devices (0.42 um) could not carry a bitline falling at several mV/ps onto the latch nodes in the 70 ps between wordline and sae at -40 C, so the latch decided on its own imbalance.
+Fix: isolation devices of 1.68 um, and the sae driver doubled for the extra gate load. critical_path then read 32 of 32 bits at all five corners.
+
 **Read energy above the limit.**
 Symptom: read_energy at tt measured 4.25 pJ against 3 pJ.
-Cause: the sense amplifier's input pair (4.0/0.3 um) costs about 80 to 130 fJ per column per read, and the mode-00 split of 356 mV at tt lets the bitlines swing further than needed.
-Fix: none yet. The row stays in signoff/pending with its figure.
+Cause: the sense amplifiers cost about 80 to 130 fJ per column per read and the sae line drives 32 isolation gates, while the sequencer takes only 0.16 pJ (a run with the sequencer on its own supply). The mode-00 split of about 360 mV at tt also lets the bitlines swing further than needed.
+Fix, partly: the input pair went from 4.0 to 3.0 um (offset sigma 5.8 mV over 40 samples at tt), which saved about 0.2 pJ. The row stays in signoff/pending with its figure.
 
 ## 2 Simulation
 
