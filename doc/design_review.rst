@@ -5,7 +5,7 @@ sram16x16 design review table
 1 Findings
 ==========
 
-The plan was reviewed before design work, and its findings were fixed in the plan. The table below keeps each finding with the test or run that covers it in this project. Severity is as found. "Pending" means that the run exists but its row is not met yet and stands in signoff/pending.
+The plan was reviewed before design work, and its findings were fixed in the plan. Figures are from the signoff run of this revision, on the schematic. The table below keeps each finding with the test or run that covers it in this project. Severity is as found. "Pending" means that the run exists but its row is not met yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -20,12 +20,12 @@ The plan was reviewed before design work, and its findings were fixed in the pla
      - Mode 01 at tt: sae waits for the dummy bitline delay T plus the fixed delay F, so halving T barely changes the split.
      - critical
      - The dummy row is launched from the clock buffer, and the wordline waits for a lead chain of about F. N = 2.
-     - test_modes (early_split_ratio 0.678 at tt) and split at every corner with 40 samples (pending: split ratio and margins).
+     - test_modes (early_split_ratio 0.601 at tt) and split at every corner with 40 samples (pending: split ratio and margins).
    * - R2
      - Read at tt: the wordline ended only through the decoder, the precharge fed the selected cells, and flip-flops in the sequencer cost about 1.2 pJ.
      - critical
      - Wordline gated at its last stage by wlen. Precharge after the dummy wordline falls. Transparent-low latches, din latches open only for writes. read_energy runs the synthesized sequencer at transistor level.
-     - read_energy at tt (pending: 4.25 pJ against 3 pJ).
+     - read_energy at tt (pending: 4.31 pJ against 3 pJ).
    * - R3
      - Read at ss: a flip-flop, clock tree and a decode started at the edge put the access time at 3.6 to 4.8 ns.
      - critical
@@ -40,7 +40,7 @@ The plan was reviewed before design work, and its findings were fixed in the pla
      - Split and test-mode benches with one column put the load of one column on the wordline, dummy wordline and sae.
      - major
      - split carries the other 15 columns as loads (row 15 cell, sense amplifier, precharge, write driver). test_modes runs the whole macro.
-     - Goals on the wordline and sae times of split against critical_path at tt and ss, within 10 ps.
+     - Goals on the wordline and sae times of split against critical_path at tt and ss, within 10 ps (1.0 and 0.5 ps at tt, 4.6 and 1.1 ps at ss).
    * - R6
      - TCRIT with a fresh ngspice run per bisection step costs 30 to 80 CPU minutes.
      - major
@@ -50,7 +50,7 @@ The plan was reviewed before design work, and its findings were fixed in the pla
      - With N = 1, mode 10 equals mode 00, and no row reads modes 10 or 11.
      - minor
      - N = 2. test_modes prints late_ratio and reads in mode 11.
-     - test_modes rows late_split_ratio (1.84 at tt) and test_mode_reads (80 bits, two of the reads in mode 11).
+     - test_modes rows late_split_ratio (1.87 at tt) and test_mode_reads (80 bits, two of the reads in mode 11).
    * - R8
      - A read right after a write of opposite data at ss with a short clock low time.
      - minor

@@ -12,7 +12,23 @@ Fix: the wordline path now waits for the lead chain, and wen is taken from the m
 **Split set by gate delays rather than by the dummy bitline.**
 Symptom: with a lead of four inverters the wordline-to-sae interval was 194 ps and the bitline crossed vdd/2 before sae (split above 1 V at tt). With ten inverters the split at tt was 63 mV, and at fs sae fired 5 ps before the wordline (split 1 mV).
 Cause: the bitline falls at about 8 mV/ps at tt, so one inverter delay of the lead is worth about 200 mV of split, and the lead and the fixed delay F are made of different gates. The wordline path rises through two heavily loaded PMOS stages, so its delay moves with the PMOS corner while the lead chain did not.
-Fix, partly: the lead chain is six inverters with strong NMOS and weak PMOS, so its delay follows the PMOS corner like the wordline path. The nominal splits are now 78 to 628 mV over the five corners (split runs without mismatch). The spread across corners is still too large for the split ratio goal, and the row stays in signoff/pending.
+Fix, partly: the lead chain is six inverters with strong NMOS and weak PMOS, so its delay follows the PMOS corner like the wordline path. The attempts below were each run as split at the five corners without mismatch (nominal split in mV).
+
+The attempts on the lead chain are listed in the table below.
+
+| Lead chain | tt | ss | ff | sf | fs |
+|------------|----|----|----|----|----|
+| 10 inverters 0.42/0.84 | 63 | 44 | 138 | 309 | 1 |
+| 8 inverters 0.42/1.68 | 321 | 369 | 506 | 951 | 49 |
+| 6 inverters 0.84/0.42 | 356 | 126 | 628 | 78 | 276 |
+| 6 inverters 0.84/0.42, 2 fF trim, isolation 1.68 um | 268 | 155 | 532 | 58 | 205 |
+
+The last row is the design. The spread across corners is still too large for the split ratio goal (largest mean over smallest at most 2), and the mismatch sigma of 50 to 90 mV keeps the split margin goals out of reach, so both stay in signoff/pending. At sf 2 of 40 samples fired sae before the wordline rose.
+
+**Mode 01 ratio just above its limit.**
+Symptom: early_split_ratio measured 0.719 against at most 0.70 in the full run after the isolation change.
+Cause: the part of the wordline-to-sae interval that is not the dummy bitline delay does not halve in mode 01.
+Fix: a 2 fF trim on the lead chain shortens that part, and test_modes measured 0.601 at tt.
 
 **Reads inverted at ss and sf.**
 Symptom: the first whole run of critical_path read 0 of 32 bits at ss and sf, each read returning the data of the read before. At ss the bitlines had split by 134 mV when sae rose, while the latch nodes inside the sense amplifier had moved by 1 mV.
@@ -20,7 +36,7 @@ Cause: minimum isolation devices (0.42 um) could not carry a bitline falling at 
 Fix: isolation devices of 1.68 um, and the sae driver doubled for the extra gate load. critical_path then read 32 of 32 bits at all five corners.
 
 **Read energy above the limit.**
-Symptom: read_energy at tt measured 4.25 pJ against 3 pJ.
+Symptom: read_energy at tt measured 4.25 pJ against 3 pJ, and 4.31 pJ in the signoff run of this revision.
 Cause: the sense amplifiers cost about 80 to 130 fJ per column per read and the sae line drives 32 isolation gates, while the sequencer takes only 0.16 pJ (a run with the sequencer on its own supply). The mode-00 split of about 360 mV at tt also lets the bitlines swing further than needed.
 Fix, partly: the input pair went from 4.0 to 3.0 um (offset sigma 5.8 mV over 40 samples at tt), which saved about 0.2 pJ. The row stays in signoff/pending with its figure.
 

@@ -1,0 +1,101 @@
+# sram16x16
+
+sram16x16 is a 16-word by 16-bit self-timed SRAM macro in SKY130 for a microcontroller's register file and scratchpad. It runs from 1.62 to 1.98 V over -40 to 125 C. A read is timed by a replica bitline, which dummy bitline drivers discharge at twice the bit cell's pull-down and pass-gate widths, so sense enable follows the cell across corners. Two test-mode pins fire sense early or late for production screening and debug. The circuits are hand-written SPICE for ngspice, and the sequencer is synthesisable SystemVerilog.
+
+## 1 Block diagram
+
+The inputs are held by transparent-low latches in the sequencer, so the address is decoded while clk is low. The rising clock edge starts the access through a transistor clock buffer in the replica block.
+
+```
+  cs we addr[3:0] din[15:0] tm[1:0] rst_n             clk
+                  |                                    |
+      +-----------v-------------+                      |
+      | sequencer               |  latches open while  |
+      | rtl/sram_ctrl.sv        |  clk and pre_n low   |
+      +---+-------------+-------+                      |
+   addr_l |  cs_l, we_l, tm_early, tm_late     din_l   |
+  +-------v------+  +---v-------------------------+    |
+  | row_decoder  |  | replica                     |<---+
+  | NAND2, NOR2, |<-| clock buffer, lead chain,   |
+  | wl drivers   |  | dummy row, 4 DBD units,     |
+  |              |  | detector, done latch        |
+  +------+-------+  +--+------+------+------------+
+         | wl[15:0]    | pre_n| wen  | sae
+  +------v-------------v------v------v------------------------+
+  | 16 x column: 16 bit cells, precharge and equalizer,       |
+  | write driver, sense amplifier with output latch           |
+  +-----------------------------+-----------------------------+
+                                | dout[15:0]
+```
+
+## 2 Pins
+
+The macro has the pins below. The clock runs at up to 100 MHz with a duty cycle of 45 to 55%.
+
+| Pin        | Dir    | Function |
+|------------|--------|----------|
+| clk        | in     | An access starts at the rising edge when cs is high. A write ends at the falling edge. |
+| rst_n      | in     | Asynchronous reset of the sequencer, active low |
+| cs         | in     | Chip select |
+| we         | in     | Write enable, 1 for a write |
+| addr[3:0]  | in     | Word address |
+| din[15:0]  | in     | Write data |
+| tm[1:0]    | in     | Test mode: 00 normal, 01 early sense, 10 late sense, 11 normal |
+| dout[15:0] | out    | Read data, held until the next read |
+| vdd, vss   | supply | 1.62 to 1.98 V |
+
+## 3 Results
+
+The figures below come from the run `signoff run signoff/sram16x16.toml` of this revision, on the schematic (no layout is drawn yet). Each bench is named in the second column, and the corner or statistic in the last. Rows that are not met stand in signoff/pending with their reason.
+
+| Row | Bench | Limit | Figure | Where |
+|-----|-------|-------|--------|-------|
+| function_typical | typical | at least 512 bit | 512 bit | tt |
+| function_corners | critical_path | at least 32 bit | 32 bit | every corner |
+| access_time | critical_path | at most 4.0 ns | 1.66 ns | ss, worst of five corners |
+| access_time_stretch | critical_path | at most 3.0 ns | 1.66 ns | ss, worst of five corners |
+| sense_offset_sigma | sense_offset | at most 8 mV | 5.77 mV | tt, sigma of 40 samples |
+| split_mean | split | at least 40 mV | 264.8, 135.5, 511.8, 55.8, 210.1 mV | tt, ss, ff, sf, fs, mean of 40 samples |
+| split_sigma | split | no limit | 65.4, 75.6, 84.1, 58.0, 46.1 mV | tt, ss, ff, sf, fs, 40 samples |
+| split_margin (goal) | split | at least 40 mV | -29.6, -204.6, 133.1, -205.3, 2.4 mV | tt, ss, ff, sf, fs; not met |
+| split_ratio (goal) | split | at most 2.0 | 9.17 | five corners; not met |
+| write_tcrit | tcrit | at most 0.5 | 0.0445 | sf, worst of 40 samples |
+| write_every_sample | tcrit | at least 1 | 1 | sf, every one of 40 samples |
+| read_energy | read_energy | at most 3 pJ | 4.31 pJ | tt; not met |
+| early_split_ratio | test_modes | 0.40 to 0.70 | 0.601 | tt |
+| late_split_ratio (project) | test_modes | at least 1.3 | 1.87 | tt |
+| test_mode_reads (project) | test_modes | at least 80 bit | 80 bit | tt |
+| order_wordline (project) | critical_path | at least 0 ns | 0.080 ns | ff, worst of five corners |
+| order_sense (project) | critical_path | at least 0 ns | 0.186 ns | ff, worst of five corners |
+| long_write_sense (project) | long_write | at most 0.1 | 0.0058 | fs, clk high for 20 us |
+| model, logic and flow rows | none | | not built | listed in signoff/pending |
+
+The write critical time is found by a bisection of the wordline pulse with 7 steps, so it reads high by up to one step (35 ps of wlen).
+
+## 4 Use
+
+The project needs these tools on the machine: `signoff` (the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on signoff/pending), ngspice with d_cosim, Verilator, Yosys, GNU make and the SKY130 kit under `$PDK_ROOT`. The Python scripts use numpy, scipy and pytest in `.venv`, which `.ci/run` installs.
+
+The two commands below set up and run the main job and the tests.
+
+```
+make typical     # builds, then writes and reads the checkerboard and its inverse at tt
+make test        # Python tests, then signoff run on each configuration in signoff/
+```
+
+`make corners` runs the critical path at every corner. `make margin`, `make layout`, `make lvs`, `make pex`, `make model-check` and `make datasheet` belong to later work and stop with a message.
+
+## 5 Contents
+
+The project is laid out as below.
+
+| Path | Contents |
+|------|----------|
+| cells/ | One SPICE subcircuit a block: bitcell, precharge, write_driver, sense_amp, column, dummy_bitline_driver, replica, row_decoder, gates, and the array, core and macro tops |
+| cells/sram_ctrl_cosim.sp | The sequencer in d_cosim with kit output buffers |
+| rtl/ | The sequencer and its d_cosim wrapper, and the make rules that build both forms |
+| benches/ | ngspice decks of the benches in signoff/sram16x16.toml |
+| scripts/ | Stimulus and initial states, read checks, the TCRIT bisection, the synthesized netlist writer and the run-time report |
+| tests/ | pytest tests of the scripts, their cases, and the planted fault |
+| signoff/ | The configuration, the locked limits and the pending list |
+| doc/ | Design notes and the design review table |
