@@ -4,7 +4,8 @@
 
 .subckt precharge bl blb pre_n vdd
 
-* restores a full-swing 25 fF bitline in about 0.3 ns at ss
+* restores a full-swing bitline of about 25 fF well inside the clock low
+* time at ss (hand estimate 0.3 ns)
 xpre_bl   bl  pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpre_blb  blb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

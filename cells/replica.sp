@@ -37,14 +37,16 @@ cdwl      dwl vss 30f
 * -----------------------------------------------------------------------------
 
 * The lead makes the wordline-to-sae interval follow the dummy bitline
-* delay alone, so the split tracks the cell and mode 01 halves it.
+* delay, so the split tracks the cell and mode 01 shortens it. Strong NMOS and
+* weak PMOS make the chain follow the PMOS corner, like the two loaded rising
+* stages of the wordline path.
 xlead1    go       lead1    vdd vss inv   wn=0.84 wp=0.42
 xlead2    lead1    lead2    vdd vss inv   wn=0.84 wp=0.42
 xlead3    lead2    lead3    vdd vss inv   wn=0.84 wp=0.42
 xlead4    lead3    lead4    vdd vss inv   wn=0.84 wp=0.42
 xlead5    lead4    lead5    vdd vss inv   wn=0.84 wp=0.42
 xlead6    lead5    go_late  vdd vss inv   wn=0.84 wp=0.42
-* trim of the lead, one fifth of a stage
+* lead trim, sets the mode 01 ratio
 clead_trim lead5 vss 2f
 
 xwlen_nand go_late done_n wlen_n vdd vss nand2 wn=0.84 wp=0.84

@@ -53,7 +53,7 @@ xsel15  low3_n high3_n sel15  vdd vss nor2 wn=0.42 wp=1.68
 * Wordline drivers, gated by wlen
 * -----------------------------------------------------------------------------
 
-* The inverter drives 32 pass gates and about 8 fF of wire in under 80 ps at tt.
+* The inverter drives 32 pass gates and about 8 fF of wire.
 xgate0   sel0   wlen wl0_n vdd vss nand2 wn=0.84 wp=0.84
 xdrv0    wl0_n wl0   vdd vss inv wn=1.26 wp=2.52
 xgate1   sel1   wlen wl1_n vdd vss nand2 wn=0.84 wp=0.84

@@ -8,8 +8,9 @@
 * Sense latch
 * -----------------------------------------------------------------------------
 
-* isolation, 1.68 um so the latch nodes follow a bitline falling at 8 mV/ps
-* within about 30 ps at ss. Its mismatch reaches the input scaled by 0.014.
+* isolation, 1.68 um. At 0.42 um the latch nodes were 1 mV apart at ss when
+* sae rose on a 134 mV bitline split. Its threshold mismatch reached the input
+* scaled by 0.014 at 0.42 um.
 xiso_t    sense    sae      bl       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xiso_c    sense_b  sae      blb      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 

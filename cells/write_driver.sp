@@ -8,7 +8,7 @@
 
 xdin_inv  din din_n vdd vss inv wn=0.42 wp=0.84
 
-* pull-down stacks, together strong enough to take a bitline below 0.1 V
+* pull-down stacks, three times the pass gate, so the bitline reaches ground
 * while the cell's pull-up still fights at sf
 xen_bl    bl     wen  pull_bl  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 xdat_bl   pull_bl din_n vss    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
