@@ -19,7 +19,7 @@ xsram clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
 + dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss sram16x16
 
 .control
-save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd xsram.pre_n xsram.xcore.wlen xsram.xcore.wen xsram.xcore.sae xsram.xcore.wl14 xsram.xcore.wl15 xsram.xcore.xarray.bl15 xsram.xcore.xarray.blb15
+save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd xsram.pre_n xsram.xcore.wlen xsram.xcore.wen xsram.xcore.sae xsram.xcore.wl14 xsram.xcore.wl15 xsram.xcore.dwl xsram.xcore.xarray.bl15 xsram.xcore.xarray.blb15
 tran 50p 42n 0 50p uic
 wrdata dout.txt clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 
@@ -31,6 +31,7 @@ let sae_cut = supply - 0.4
 meas tran edge_read when v(clk)=$&half rise=4
 meas tran wlen_read when v(xsram.xcore.wlen)=$&half rise=1 td=19.5n
 meas tran wl_read when v(xsram.xcore.wl15)=$&half rise=1 td=19.5n
+meas tran dwl_read when v(xsram.xcore.dwl)=$&half rise=1 td=19.5n
 meas tran sae_read when v(xsram.xcore.sae)=$&half rise=1 td=19.5n
 meas tran sae_cut_read when v(xsram.xcore.sae)=$&sae_cut rise=1 td=19.5n
 meas tran wl_off_read when v(xsram.xcore.wl15)=$&half fall=1 td=19.5n
@@ -49,6 +50,10 @@ let stage_wl_ns = (wl_read - edge_read) * 1e9
 let stage_sae_ns = (sae_read - edge_read) * 1e9
 let split_mv = abs(bl_read - blb_read) * 1e3
 print stage_wlen_ns stage_wl_ns stage_sae_ns split_mv
+
+* dummy wordline against the selected wordline, positive when dwl is later
+let skew_ps = (dwl_read - wl_read) * 1e12
+print skew_ps
 
 * precharge returns last
 let order_read_wl = pre_on_read - wl_off_read

@@ -42,22 +42,23 @@ vd13  din_l13 0 {vdd}
 vd14  din_l14 0 0
 vd15  din_l15 0 {vdd}
 
-xcore clk vdd vdd a_l0 a_l1 a_l2 a_l3 din_l0 din_l1 din_l2 din_l3 din_l4
+* rst_n, cs_l and we_l held high
+xcore clk vdd vdd vdd a_l0 a_l1 a_l2 a_l3 din_l0 din_l1 din_l2 din_l3 din_l4
 + din_l5 din_l6 din_l7 din_l8 din_l9 din_l10 din_l11 din_l12 din_l13 din_l14
 + din_l15 tm_early tm_late dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 pre_n vdd vss
 + sram16x16_core
 
 .control
-save vdd pre_n xcore.sae xcore.wen xcore.xreplica.dbl xcore.xarray.xcol15.xcell15.q xcore.xarray.xcol0.xcell15.q
+save vdd pre_n xcore.sae xcore.wen xcore.xreplica.dbl xcore.xarray.xcol15.xcell15_q xcore.xarray.xcol0.xcell15_q
 tran 10n 20.01u uic
 
 let supply = v(vdd)[0]
 meas tran sae_peak max v(xcore.sae) from=6n to=20u
 meas tran pre_low min v(pre_n) from=7n to=20u
 meas tran dbl_low min v(xcore.xreplica.dbl) from=6n to=20u
-meas tran q15_end find v(xcore.xarray.xcol15.xcell15.q) at=20.009u
-meas tran q0_end find v(xcore.xarray.xcol0.xcell15.q) at=20.009u
+meas tran q15_end find v(xcore.xarray.xcol15.xcell15_q) at=20.009u
+meas tran q0_end find v(xcore.xarray.xcol0.xcell15_q) at=20.009u
 let sae_peak_ratio = sae_peak / supply
 let precharge_off_ratio = pre_low / supply
 let dbl_low_ratio = dbl_low / supply

@@ -1,21 +1,21 @@
-sense_offset: sense amplifier input offset of one mismatch sample
+sense_offset: column sense amplifier input offset of one mismatch sample
 * =============================================================================
-* sense_offset.sp               Sense amplifier offset by bisection
+* sense_offset.sp               Column sense offset by bisection
 * =============================================================================
 
-.include $ROOT/cells/sense_amp.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * -----------------------------------------------------------------------------
 * Parameters
 * -----------------------------------------------------------------------------
 
-* diff is v(bl) - v(blb), about a common mode that sits droop below vdd
+* diff is v(bl) - v(blb) about a common mode that sits droop below vdd, and
+* prime is the split of the first decision, which leaves dout low
 .param diff   = 0
 .param droop  = 0.05
+.param prime  = 0.3
 .param rline  = 3k
-.param cline  = 18f
-.param csae   = 70f
+.param csae   = 100f
 
 vsup      vdd      0        {vdd}
 
@@ -23,86 +23,69 @@ vsup      vdd      0        {vdd}
 * Bitlines
 * -----------------------------------------------------------------------------
 
-* precharged, then moved to the test levels before sae, as in a read
-vbl       bl_src   0        pwl(0 {vdd} 0.2n {vdd} 0.4n {vdd-droop+diff/2})
-vblb      blb_src  0        pwl(0 {vdd} 0.2n {vdd} 0.4n {vdd-droop-diff/2})
+* The primed latch node, left at ground, pulls its bitline down when sae
+* falls, and the bitline settles through rline with a time constant of
+* about 0.1 ns, so the trial waits 1.7 ns after the sources reach their levels.
+vbl       bl_src   0        pwl(0 {vdd-prime} 0.7n {vdd-prime} 0.9n {vdd-droop+diff/2})
+vblb      blb_src  0        pwl(0 {vdd}       0.7n {vdd}       0.9n {vdd-droop-diff/2})
 rbl       bl_src   bl       {rline}
 rblb      blb_src  blb      {rline}
-cbl       bl       0        {cline}
-cblb      blb      0        {cline}
 
 * -----------------------------------------------------------------------------
 * Sense enable
 * -----------------------------------------------------------------------------
 
-* two inverters from a 50 ps ramp, with csae for the other 15 amplifiers and
-* the wire
-vclk      clk      0        pwl(0 0 0.7n 0 0.75n {vdd} 2.7n {vdd} 2.75n 0)
-xsae_p1   clk_b    clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsae_n1   clk_b    clk      0        0    sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsae_p2   sae      clk_b    vdd      vdd  sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsae_n2   sae      clk_b    0        0    sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* two stages sized as in the control block, from 50 ps edges, with csae for
+* the other 15 columns, the wire and the control block's own sae inverter
+vclk      clk      0        pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0 2.6n 0 2.65n {vdd} 3.6n {vdd} 3.65n 0)
+xsae_p1   clk_b    clk      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xsae_n1   clk_b    clk      0        0    sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsae_p2   sae      clk_b    vdd      vdd  sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+xsae_n2   sae      clk_b    0        0    sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 csae      sae      0        {csae}
 
 * -----------------------------------------------------------------------------
-* Amplifier and output load
+* Column and output load
 * -----------------------------------------------------------------------------
 
-xsa       bl blb sae dout vdd 0 sense_amp
+* every row off, precharge off, no write
+xcol      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 sae 0 dout bl blb vdd vdd 0 column
 xload     dout 0 0 vdd vdd dout_buf sky130_fd_sc_hd__buf_2
 cdout     dout     0        5f
-
-.ic v(xsa.hold)=0 v(xsa.hold_b)={vdd}
 
 * -----------------------------------------------------------------------------
 * Bisection
 * -----------------------------------------------------------------------------
 
-* Ten steps over +/-80 mV. Each step is judged by the latch nodes at 2.6 ns,
-* with sae still high. A step that lands within a fraction of a millivolt of
-* the offset can still be regenerating then, most of all at ss, so a split
-* below 50% of vdd counts by its sign alone, and one below 1% of vdd ends the
-* search at that step. A full split must agree with dout at a rail after sae
-* has fallen. Any other step, or a search that saw only one outcome, prints
-* nothing.
+* Ten steps over +/-80 mV, each judged by dout after sae has fallen. At ss a
+* trial within a fraction of a millivolt of the offset can still leave the
+* output latch short of a rail, so dout counts by which side of vdd/2 it is
+* on. The first decision must have left dout low, and a search with a missed
+* prime, a short run or only one outcome prints nothing.
 .control
+save dout vdd
 let lo    = -0.08
 let hi    = 0.08
 let ones  = 0
 let zeros = 0
 let bad   = 0
-let even  = 0
 let step  = 0
 while step lt 10
   let trial = (lo + hi)/2
   alterparam diff = $&trial
   reset
-  tran 5p 3.2n
-  meas tran vtrue find v(xsa.sense) at=2.6n
-  meas tran vcomp find v(xsa.sense_b) at=2.6n
-  let last  = length(time) - 1
-  let rail  = v(vdd)[last]
-  let vout  = v(dout)[last]
-  let split = vtrue - vcomp
-  let high  = vout gt (0.9*rail)
-  let low   = vout lt (0.1*rail)
-  if time[last] lt 3.19e-9
+  tran 10p 3.9n
+  meas tran vprime find v(dout) at=2.6n
+  let last = length(time) - 1
+  let rail = v(vdd)[last]
+  let vout = v(dout)[last]
+  if time[last] lt 3.89e-9
     let bad = bad + 1
   end
-  if (split gt (0.5*rail)) & (high eq 0)
+  if vprime gt (0.1*rail)
     let bad = bad + 1
   end
-  if (split lt (-0.5*rail)) & (low eq 0)
-    let bad = bad + 1
-  end
-  if abs(split) lt (0.01*rail)
-    let lo   = trial
-    let hi   = trial
-    let even = 1
-    destroy all
-    break
-  end
-  if split gt 0
+  if vout gt (0.5*rail)
     let hi   = trial
     let ones = ones + 1
   else
@@ -113,7 +96,7 @@ while step lt 10
   let step = step + 1
 end
 
-if (bad eq 0) & (((ones gt 0) & (zeros gt 0)) | (even eq 1))
+if (bad eq 0) & (ones gt 0) & (zeros gt 0)
   let offset_mv = 500*(lo + hi)
   print offset_mv
 end

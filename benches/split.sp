@@ -19,25 +19,46 @@ xsram clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
 + dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss sram16x16_split
 
 .control
-save clk vdd xsram.xcore.wl15 xsram.xcore.sae xsram.xcore.xarray.bl15 xsram.xcore.xarray.blb15
+save clk vdd xsram.xcore.wl15 xsram.xcore.dwl xsram.xcore.detect xsram.xcore.sae xsram.xcore.xarray.bl15 xsram.xcore.xarray.blb15
 tran 50p 13n 0 50p uic
 
-let half = v(vdd)[0] / 2
+let supply = v(vdd)[0]
+let half = supply / 2
+let quarter = supply / 4
 meas tran edge when v(clk)=$&half rise=2
 
-* A sample whose sae fires before the wordline rises keeps wl_rise at -1
-* and still gives its split, which is then near zero.
-let wl_rise = -1
-meas tran wl_rise when v(xsram.xcore.wl15)=$&half rise=1 td=9.5n
+* The split is read at 25% of sae, before the latch pulls the bitlines
+* through the isolation devices. The 50% value is printed beside it.
+meas tran sae_start when v(xsram.xcore.sae)=$&quarter rise=1 td=9.5n
 meas tran sae_rise when v(xsram.xcore.sae)=$&half rise=1 td=9.5n
-meas tran bl_sae find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&half rise=1 td=9.5n
-meas tran blb_sae find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&half rise=1 td=9.5n
+meas tran bl_sae find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&quarter rise=1 td=9.5n
+meas tran blb_sae find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&quarter rise=1 td=9.5n
+meas tran bl_half find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&half rise=1 td=9.5n
+meas tran blb_half find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&half rise=1 td=9.5n
 let split_mv = abs(bl_sae - blb_sae) * 1e3
+let split_half_mv = abs(bl_half - blb_half) * 1e3
 let sae_ns = (sae_rise - edge) * 1e9
-print split_mv sae_ns
+print split_mv split_half_mv sae_ns
+
+* T runs from the dummy wordline to the detector's decision (detect at 50%),
+* and t_d from there to sae at 25%. A sample whose sae fires before the rows
+* rise keeps wl_rise at -1.
+let wl_rise = -1
+let dwl_rise = -1
+meas tran wl_rise when v(xsram.xcore.wl15)=$&half rise=1 td=9.5n
+meas tran dwl_rise when v(xsram.xcore.dwl)=$&half rise=1 td=9.5n
+meas tran detect_rise when v(xsram.xcore.detect)=$&half rise=1 td=9.5n
+let t_d_ps = (sae_start - detect_rise) * 1e12
+print t_d_ps
 if wl_rise gt 0
   let wl_ns = (wl_rise - edge) * 1e9
   print wl_ns
+end
+if (dwl_rise gt 0) & (wl_rise gt 0)
+  let t_ps = (detect_rise - dwl_rise) * 1e12
+  let skew_ps = (dwl_rise - wl_rise) * 1e12
+  let t_ratio = t_ps / t_d_ps
+  print t_ps skew_ps t_ratio
 end
 .endc
 .end

@@ -24,16 +24,18 @@ tran 50p 37n 0 50p uic
 wrdata dout.txt clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 
 let half = v(vdd)[0] / 2
+let quarter = v(vdd)[0] / 4
 
-* reads of row 15 at 10, 15, 20 and 30 ns in modes 00, 01, 10 and 11
-meas tran bl_00 find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&half rise=1 td=9.5n
-meas tran blb_00 find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&half rise=1 td=9.5n
-meas tran bl_01 find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&half rise=1 td=14.5n
-meas tran blb_01 find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&half rise=1 td=14.5n
-meas tran bl_10 find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&half rise=1 td=19.5n
-meas tran blb_10 find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&half rise=1 td=19.5n
-meas tran bl_11 find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&half rise=1 td=29.5n
-meas tran blb_11 find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&half rise=1 td=29.5n
+* reads of row 15 at 10, 15, 20 and 30 ns in modes 00, 01, 10 and 11, each
+* split read at 25% of sae
+meas tran bl_00 find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&quarter rise=1 td=9.5n
+meas tran blb_00 find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&quarter rise=1 td=9.5n
+meas tran bl_01 find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&quarter rise=1 td=14.5n
+meas tran blb_01 find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&quarter rise=1 td=14.5n
+meas tran bl_10 find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&quarter rise=1 td=19.5n
+meas tran blb_10 find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&quarter rise=1 td=19.5n
+meas tran bl_11 find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&quarter rise=1 td=29.5n
+meas tran blb_11 find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&quarter rise=1 td=29.5n
 
 let split_00_mv = abs(bl_00 - blb_00) * 1e3
 let split_01_mv = abs(bl_01 - blb_01) * 1e3

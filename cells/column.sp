@@ -7,7 +7,7 @@
 .include write_driver.sp
 .include sense_amp.sp
 
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen sae din dout bl blb vdd vss
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen sae din dout bl blb vdd vdd_sense vss
 
 * bit cells, row 15 at the far end from the sense amplifier
 xcell0  bl blb wl0  vdd vss bitcell
@@ -27,13 +27,10 @@ xcell13 bl blb wl13 vdd vss bitcell
 xcell14 bl blb wl14 vdd vss bitcell
 xcell15 bl blb wl15 vdd vss bitcell
 
-* bitline wire, 16 cells of 1.6 um at 0.2 fF/um, until the column is drawn
-cwire_bl   bl  vss 5f
-cwire_blb  blb vss 5f
-
 * periphery
 xprecharge  bl blb pre_n vdd precharge
 xwrite      bl blb din wen vdd vss write_driver
-xsense      bl blb sae dout vdd vss sense_amp
+* sense amplifier on its own supply pin, so its read energy can be measured
+xsense      bl blb sae dout vdd_sense vss sense_amp
 
 .ends column

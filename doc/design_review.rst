@@ -5,7 +5,7 @@ sram16x16 design review table
 1 Findings
 ==========
 
-The plan was reviewed before design work, and its findings were fixed in the plan. Figures are from the signoff run of this revision, on the schematic. The table below keeps each finding with the test or run that covers it in this project. Severity is as found. "Pending" means that the run exists but its row is not met yet and stands in signoff/pending.
+The plan was reviewed before design work, and its findings were fixed in the plan. Figures in sections 1 and 2 are from the signoff run of the first cut, on the schematic, and those in sections 3 and 4 name their runs. The table below keeps each finding with the test or run that covers it in this project. Severity is as found. "Pending" means that the run exists but its row is not met yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -60,12 +60,12 @@ The plan was reviewed before design work, and its findings were fixed in the pla
      - Kind models has no DRC, LVS or extraction, so a drawn core would be judged as a schematic.
      - major
      - Column and replica get layout keys and an analog configuration once drawn.
-     - Not built yet. The drawn core is listed in signoff/pending.
+     - signoff/sram16x16_core.toml (kind analog): DRC, LVS and extraction of column and replica_column, the offset row on the drawn column and the planted layout fault. Every row of signoff/sram16x16.toml simulates the two extracted cells.
 
 2 Second review
 ===============
 
-A second reading of the plan found the cases below. Each held for the plan.
+A second reading of the plan found the cases below, numbered S1 to S3 here. Each held for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -75,15 +75,95 @@ A second reading of the plan found the cases below. Each held for the plan.
      - Failing case
      - Fix
      - Covered by
-   * - C1
+   * - S1
      - At the falling edge that ends a write, the latches reopened while the wordline was still high, so a din or address change after the hold time could reach the selected row.
      - The latches open only while clk is low and pre_n is low, and pre_n returns after the wordline and wen are down.
      - critical_path at every corner changes din for the next write during the current one and reads the row back. Writes through the synthesized sequencer at ss and ff with minimum setup and hold are not built yet and are listed in signoff/pending.
-   * - C2
+   * - S2
      - The corner function row had only one complete column, so 15 columns were never written or read at the corners.
      - critical_path runs the whole macro, 16 complete columns.
      - critical_path bits_correct, 32 real bits at every corner.
-   * - C3
+   * - S3
      - In a write with a long clock high time the floating dummy bitline leaks down, sets done and fires sae, and precharge returns against the write drivers.
      - The dummy bitline precharge stays on except during a read, the done latch sets only in a read, and precharge waits for wen.
      - long_write at fs with clk high for 20 us: rows long_write_sense, long_write_precharge and long_write_written.
+
+3 First cut measured
+====================
+
+The first cut was measured after it landed, and the replica was redesigned: the dummy wordline is now driven from wlen through a copy of a row driver, and the detector ends wlen and fires sae. The cases below name the run that covers each. "CI run" is `signoff run signoff/sram16x16.toml` in the continuous-integration run of this revision, on the extracted column and replica column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The dummy bitline crossed the detector threshold 260 ps before the wordline rose, so sae followed two racing gate chains. Split means 56 to 512 mV, ratio 9.17, sigmas 46 to 84 mV.
+     - critical
+     - Dummy wordline from wlen through a copy of a row driver, lead chain removed, LVT detector driving the sae gate.
+     - split at every corner with 40 samples, printing T, t_d, t_ratio and the skew (CI run). The split ratio is still about 2.0 and stands in signoff/pending.
+   * - C2
+     - The split was read at 50% of sae, where the latch already pulls the bitlines.
+     - critical
+     - split_mv is read at 25% of sae, split_half_mv at 50% is printed beside it.
+     - split and test_modes (CI run).
+   * - C3
+     - The wordline stayed up 285 ps and the bitlines fell to 0.1 V (4.31 pJ).
+     - critical
+     - Pass gate 1.0 um, detector ends wlen, sense amplifier resized.
+     - read_energy at tt with its breakdown by supply branch (CI run). Not met, in signoff/pending with three attempts in doc/design_notes.md.
+   * - C4
+     - The kit's sf is fast NMOS and slow PMOS, so the locked write row at sf is the easy corner.
+     - major
+     - A project row holds TCRIT at fs, 1.62 V, -40 C.
+     - tcrit at fs, -40 C, 40 samples, rows write_tcrit_fs and write_every_sample_fs (CI run).
+   * - C5
+     - `make typical` stopped in a fresh clone at a missing .venv, and typical took 15.6 minutes.
+     - major
+     - The Makefile makes .venv. typical uses a 250 ps maximum step and vntol of 100 uV (8% less CPU).
+     - A fresh clone's `make typical` and the bench times that .ci/run prints (CI run).
+
+4 Review of the third version
+=============================
+
+The third version of the plan was reviewed again by reading and arithmetic. The findings and the runs that cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - With T at least 2 t_d the wordline stays up about 0.5 ns and the bitlines and dummy bitline cost 2.6 pJ at 145 uA.
+     - critical
+     - Pass gate lengthened to 1.0 um (51 uA at tt), breakdown by supply branch.
+     - read_energy at tt (CI run). Not met: the wordline stays up about 930 ps, see doc/design_notes.md section 7.
+   * - R11
+     - With 2N units in mode 01 the early ratio reaches 0.67 to 0.8.
+     - critical
+     - Mode 01 enables 3N units (six in all, N = 2).
+     - test_modes at tt prints split_00_mv and early_ratio (CI run).
+   * - R12
+     - A reset in a write clears the address latches while wlen is high, and row 0 can be written.
+     - major
+     - rst_n gates the clock buffer in control, so wlen, wen and sae fall.
+     - reset_write at tt, row reset_write_reads (CI run).
+   * - R13
+     - At sf T falls toward 1.5 t_d.
+     - minor
+     - T and t_d are printed at every corner.
+     - split prints t_ps, t_d_ps and t_ratio at every corner (CI run).
+   * - R14
+     - The dummy wordline carries the units' pass gates as well as a wordline's load, and lags.
+     - minor
+     - The dummy wordline load counts the six units' pass gates as 12 cell gates and adds 20.
+     - split and critical_path print skew_ps, the dummy wordline's 50% time less the wordline's (CI run).

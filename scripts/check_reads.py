@@ -49,7 +49,23 @@ def load_expect(path):
         raise MeasureError("unreadable expectation %s: %s" % (path, error))
     if not reads:
         raise MeasureError("%s lists no reads" % path)
+    for read in reads:
+        try:
+            float(read["edge_ns"]), float(read["sample_ns"])
+            read_words(read)
+        except (TypeError, ValueError, KeyError) as error:
+            raise MeasureError("unreadable read in %s: %r (%s)" % (path, read, error))
     return width, reads
+
+
+def read_words(read):
+    """The words a read may return: one, or any one of several after a reset."""
+    words = read["words"] if "words" in read else [read["word"]]
+    if not isinstance(words, list) or not words:
+        raise ValueError("no expected word")
+    if not all(isinstance(word, int) and not isinstance(word, bool) for word in words):
+        raise ValueError("an expected word is not an integer")
+    return words
 
 
 # -----------------------------------------------------------------------------
@@ -68,12 +84,17 @@ def crossing_after(time, wave, level, start, rising):
 
 
 def bits_correct(time, waves, reads, width, vdd):
+    """Bits that agree with the expected word, or with the nearest of several.
+
+    A read that may return one of several words counts in full only when it
+    returns one of them exactly, so a mix of two words loses bits.
+    """
     correct = 0
     for read in reads:
         sample = read["sample_ns"] * 1e-9
-        for bit in range(width):
-            level = np.interp(sample, time, waves["dout%d" % bit]) > vdd / 2
-            correct += int(level == bool((read["word"] >> bit) & 1))
+        levels = [np.interp(sample, time, waves["dout%d" % bit]) > vdd / 2 for bit in range(width)]
+        correct += max(sum(int(level == bool((word >> bit) & 1)) for bit, level in enumerate(levels))
+                       for word in read_words(read))
     return correct
 
 
@@ -87,6 +108,10 @@ def access_times(time, waves, reads, width, vdd):
     edge_level = vdd / 2
     results = []
     for read in reads:
+        words = read_words(read)
+        if len(words) != 1:
+            raise MeasureError("the read at %g ns may return several words, so it has no access time"
+                               % read["edge_ns"])
         edge_guess = read["edge_ns"] * 1e-9
         edge = crossing_after(time, waves["clk"], edge_level, edge_guess - 0.5e-9, True)
         if edge is None:
@@ -94,7 +119,7 @@ def access_times(time, waves, reads, width, vdd):
         sample = read["sample_ns"] * 1e-9
         slowest = None
         for bit in range(width):
-            rising = bool((read["word"] >> bit) & 1)
+            rising = bool((words[0] >> bit) & 1)
             cross = crossing_after(time, waves["dout%d" % bit], edge_level, edge, rising)
             if cross is not None and cross <= sample:
                 slowest = cross if slowest is None else max(slowest, cross)

@@ -11,6 +11,7 @@ PERIOD_NS = 5.0
 EDGE_NS = 0.1
 INPUT_DELAY_NS = 1.0       # after the rising edge, past the 0.6 ns hold
 RESET_NS = 2.0
+WRITE_RESET_NS = (1.2, 2.2)  # rst_n low, from the edge of an interrupted write
 ROWS = 16
 WIDTH = 16
 
@@ -66,13 +67,31 @@ def energy_sequence(row=15, other=14):
     return cycles
 
 
+def reset_write_sequence(row=9, other=0, old=0x00FF, kept=0x5A5A):
+    # rst_n cuts the second write to row. The row must then hold the old or
+    # the new word in full, and the other row must keep its word, since the
+    # reset clears the address and data latches while the wordline is up.
+    new = invert(old)
+    cycles = [("idle", 0, 0),
+              ("write", other, kept), ("write", row, old),
+              ("read", other, kept), ("read", row, old),
+              ("reset_write", row, new),
+              ("read", row, (old, new)), ("read", other, kept)]
+    return cycles
+
+
 SEQUENCES = {
     "typical": typical_sequence,
     "critical": critical_sequence,
     "single_read": single_read_sequence,
     "test_modes": test_mode_sequence,
     "energy": energy_sequence,
+    "reset_write": reset_write_sequence,
 }
+
+
+def is_write(operation):
+    return operation in ("write", "reset_write")
 
 
 # -----------------------------------------------------------------------------
@@ -92,10 +111,10 @@ def pin_levels(cycles):
         levels["tm0"].append(mode & 1)
         levels["tm1"].append(mode >> 1)
         levels["cs"].append(0 if operation == "idle" else 1)
-        levels["we"].append(1 if operation == "write" else 0)
+        levels["we"].append(1 if is_write(operation) else 0)
         for bit in range(4):
             levels["a%d" % bit].append((row >> bit) & 1)
-        data = word if operation == "write" else previous_data
+        data = word if is_write(operation) else previous_data
         previous_data = data
         for bit in range(WIDTH):
             levels["d%d" % bit].append((data >> bit) & 1)
@@ -125,6 +144,18 @@ def first_edge_ns():
     return PERIOD_NS
 
 
+def reset_points(cycles, start_ns):
+    """Power-on reset, then a pulse inside each interrupted write."""
+    points = [(0.0, 0), (RESET_NS, 0), (RESET_NS + EDGE_NS, 1)]
+    for index, cycle in enumerate(cycles):
+        if cycle[0] == "reset_write":
+            edge = start_ns + index * PERIOD_NS
+            low, high = WRITE_RESET_NS
+            points += [(edge + low, 1), (edge + low + EDGE_NS, 0),
+                       (edge + high, 0), (edge + high + EDGE_NS, 1)]
+    return points
+
+
 def deck_lines(cycles, high_ns):
     # Inputs of cycle k change INPUT_DELAY_NS after the rising edge of
     # cycle k - 1, so each is set up well before its own edge.
@@ -133,7 +164,7 @@ def deck_lines(cycles, high_ns):
     stop = start + len(cycles) * PERIOD_NS
     lines.append("vclk_src clk_src 0 pulse(0 {vdd} %gn %gn %gn %gn %gn)"
                  % (start - EDGE_NS / 2, EDGE_NS, EDGE_NS, high_ns - EDGE_NS, PERIOD_NS))
-    lines.append("vrst rst_src 0 pwl(0 0 %gn 0 %gn {vdd})" % (RESET_NS, RESET_NS + EDGE_NS))
+    lines.append(pwl_source("rst", "rst_src", reset_points(cycles, start)))
     for name, values in pin_levels(cycles).items():
         lines.append(pwl_source(name, name + "_src", pwl_points(values, start)))
     lines.append(".param t_stop=%gn" % stop)
@@ -147,8 +178,13 @@ def expected_reads(cycles):
         operation, row, word = cycle[:3]
         if operation == "read" and word is not None:
             edge = start + index * PERIOD_NS
-            reads.append({"edge_ns": edge, "sample_ns": edge + PERIOD_NS - 0.2,
-                          "row": row, "word": word})
+            read = {"edge_ns": edge, "sample_ns": edge + PERIOD_NS - 0.2, "row": row}
+            # a read after an interrupted write may return any one of words
+            if isinstance(word, tuple):
+                read["words"] = list(word)
+            else:
+                read["word"] = word
+            reads.append(read)
     return reads
 
 

@@ -4,11 +4,13 @@
 
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from ngshared import Session, SimulationError  # noqa: E402
 
@@ -33,13 +35,43 @@ ROW          = 15
 LOAD_CELLS   = 15
 WIRE_CAP     = "8f"
 
-CELL_Q  = f"xcolumn.xcell{ROW}.q"
-CELL_QB = f"xcolumn.xcell{ROW}.qb"
+BITCELL      = ROOT / "cells" / "bitcell.sp"
+
 WORDLINE = f"wl{ROW}"
 
 
 class BenchError(RuntimeError):
     pass
+
+
+# -----------------------------------------------------------------------------
+# Netlist under test
+# -----------------------------------------------------------------------------
+
+def subcircuit_body(text, name):
+    found = re.search(rf"^\s*\.subckt\s+{name}\s.*?^\s*\.ends\b", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if found is None:
+        raise BenchError(f"the netlist holds no subcircuit {name}")
+    return found.group(0)
+
+
+def column_separator(text):
+    """'_' for an extracted column, whose inner nets are flat, '.' for the schematic."""
+    body = subcircuit_body(text, "column")
+    if re.search(rf"(?<![\w.])xcell{ROW}_q(?![\w.])", body, re.IGNORECASE):
+        return "_"
+    if re.search(rf"^\s*xcell{ROW}\s", body, re.IGNORECASE | re.MULTILINE):
+        return "."
+    raise BenchError(f"the column holds neither a net xcell{ROW}_q nor an instance xcell{ROW}")
+
+
+def defines_bitcell(text):
+    return re.search(r"^\s*\.subckt\s+bitcell\s", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def cell_node(separator, row, side):
+    return f"xcolumn.xcell{row}{separator}{side}"
 
 
 # -----------------------------------------------------------------------------
@@ -185,13 +217,23 @@ def pwl_text(points):
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, separator=".", bitcell=None):
     sources, _ = schedule(FULL_WIDTH, vdd)
     words = " ".join(f"wl{row}" for row in range(16))
+    cell_q = cell_node(separator, ROW, "q")
+    cell_qb = cell_node(separator, ROW, "qb")
     lines = [
         "tcrit write critical time, row 15 of one column",
         f".include {header}",
         f".include {netlist}",
+    ]
+    if bitcell is not None:
+        lines += [
+            "",
+            "* load cells, since an extracted column brings no bitcell subcircuit",
+            f".include {bitcell}",
+        ]
+    lines += [
         "",
         "* KLU ran this deck in 40% less CPU than Sparse, with equal figures",
         ".option noinit klu",
@@ -205,6 +247,7 @@ def deck(header, netlist, vdd):
         "va1  a1  0 {vdd}",
         "va2  a2  0 {vdd}",
         "va3  a3  0 {vdd}",
+        "vrd  rd  0 0",
         "vdin din 0 {data*vdd}",
         "vsae sae 0 0",
         "",
@@ -214,9 +257,9 @@ def deck(header, netlist, vdd):
         lines.append(f"{name} {node} 0 pwl({pwl_text(sources[name])})")
     lines += [
         "",
-        "* decoder and column under test",
-        f"xdecoder a0 a1 a2 a3 wlen {words} vdd vss row_decoder",
-        f"xcolumn {words} pre_n wen sae din dout bl blb vdd vss column",
+        "* decoder and column under test, dwl carrying the decoder's own load",
+        f"xdecoder a0 a1 a2 a3 wlen rd {words} dwl vdd vss row_decoder",
+        f"xcolumn {words} pre_n wen sae din dout bl blb vdd vdd vss column",
         "",
         "* wordline load of the other 15 columns, their cells and lumped wire",
         f"cwire {WORDLINE} vss {WIRE_CAP}",
@@ -226,28 +269,28 @@ def deck(header, netlist, vdd):
     lines += [
         "",
         "* cell under test starts opposite to din, the others hold a pattern",
-        f".ic v({CELL_Q})={{(1-data)*vdd}} v({CELL_QB})={{data*vdd}}",
+        f".ic v({cell_q})={{(1-data)*vdd}} v({cell_qb})={{data*vdd}}",
     ]
 
     # Unselected cells with both bitlines high have a metastable operating
     # point, so every one is given a state.
     for row in range(16):
         if row != ROW:
-            lines.append(ic_pair(f"xcolumn.xcell{row}", row % 2))
+            lines.append(ic_pair(f"xcolumn.xcell{row}", separator, row % 2))
     for index in range(1, LOAD_CELLS + 1):
-        lines.append(ic_pair(f"xload{index}", index % 2))
+        lines.append(ic_pair(f"xload{index}", ".", index % 2))
     lines += [
         "",
-        f".save v({WORDLINE}) v({CELL_Q}) v({CELL_QB})",
+        f".save v({WORDLINE}) v({cell_q}) v({cell_qb})",
         ".end",
         "",
     ]
     return "\n".join(lines)
 
 
-def ic_pair(instance, state):
+def ic_pair(instance, separator, state):
     high, low = ("{vdd}", "0") if state else ("0", "{vdd}")
-    return f".ic v({instance}.q)={high} v({instance}.qb)={low}"
+    return f".ic v({instance}{separator}q)={high} v({instance}{separator}qb)={low}"
 
 
 # -----------------------------------------------------------------------------
@@ -256,9 +299,11 @@ def ic_pair(instance, state):
 
 class Bench:
 
-    def __init__(self, session, vdd):
+    def __init__(self, session, vdd, separator="."):
         self.session = session
         self.vdd = vdd
+        self.cell_q = cell_node(separator, ROW, "q")
+        self.cell_qb = cell_node(separator, ROW, "qb")
         self.data = 1
         self.runs = 0
 
@@ -280,8 +325,8 @@ class Bench:
 
         times = self.session.vector("time")
         wordline = self.session.vector(WORDLINE)
-        q = self.session.vector(CELL_Q)
-        qb = self.session.vector(CELL_QB)
+        q = self.session.vector(self.cell_q)
+        qb = self.session.vector(self.cell_qb)
         if not len(times) == len(wordline) == len(q) == len(qb):
             raise BenchError("saved vectors differ in length")
         if times[-1] < stop * (1 - 1e-6):
@@ -310,13 +355,17 @@ def main():
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     vdd = float(environment("SIGNOFF_VDD"))
 
+    text = netlist.read_text()
+    separator = column_separator(text)
+    bitcell = None if defines_bitcell(text) else BITCELL
+
     deck_path = folder / "tcrit.sp"
-    deck_path.write_text(deck(header, netlist, vdd))
+    deck_path.write_text(deck(header, netlist, vdd, separator, bitcell))
 
     session = Session()
     try:
         session.command(f"source {deck_path}")
-        bench = Bench(session, vdd)
+        bench = Bench(session, vdd, separator)
         bench.set_data(1)
         write1, full1 = direction_tcrit(bench.trial, FULL_WIDTH, STEPS)
         bench.set_data(0)

@@ -166,3 +166,70 @@ def test_read_without_movement_has_no_access_time(tmp_path):
     reads[1]["word"] = reads[0]["word"]
     time, waves = make_waves(reads, [[0.8e-9] * WIDTH] * 2)
     assert check_reads.access_times(time, waves, reads, WIDTH, VDD)[1] is None
+
+
+# -----------------------------------------------------------------------------
+# Reads that may return one of several words
+# -----------------------------------------------------------------------------
+
+OLD, NEW = 0x00FF, 0xFF00
+
+
+def one_read(word):
+    reads = [{"edge_ns": 5.0, "sample_ns": 9.8, "word": word}]
+    return reads, make_waves(reads, [[0.8e-9] * WIDTH])
+
+
+@pytest.mark.parametrize("returned", [OLD, NEW])
+@pytest.mark.parametrize("words", [[OLD, NEW], [NEW, OLD]])
+def test_either_word_counts_in_full(returned, words):
+    reads, (time, waves) = one_read(returned)
+    expected = [{"edge_ns": 5.0, "sample_ns": 9.8, "words": words}]
+    assert check_reads.bits_correct(time, waves, expected, WIDTH, VDD) == WIDTH
+
+
+@pytest.mark.parametrize("words", [[OLD, NEW], [NEW, OLD]])
+def test_mix_of_two_words_loses_bits(words):
+    # low byte of the new word, high byte of the old one
+    reads, (time, waves) = one_read(0x0000)
+    expected = [{"edge_ns": 5.0, "sample_ns": 9.8, "words": words}]
+    assert check_reads.bits_correct(time, waves, expected, WIDTH, VDD) == WIDTH // 2
+    reads, (time, waves) = one_read(0x00FE)
+    assert check_reads.bits_correct(time, waves, expected, WIDTH, VDD) == WIDTH - 1
+
+
+def test_single_word_list_is_a_plain_read():
+    reads, (time, waves) = one_read(0xA5C3)
+    expected = [{"edge_ns": 5.0, "sample_ns": 9.8, "words": [0xA5C3]}]
+    assert check_reads.bits_correct(time, waves, expected, WIDTH, VDD) == WIDTH
+    assert check_reads.access_times(time, waves, expected, WIDTH, VDD)[0] == pytest.approx(0.8e-9, abs=5e-12)
+
+
+def test_read_of_several_words_has_no_access_time():
+    reads, (time, waves) = one_read(OLD)
+    expected = [{"edge_ns": 5.0, "sample_ns": 9.8, "words": [OLD, NEW]}]
+    with pytest.raises(MeasureError, match="several words"):
+        check_reads.access_times(time, waves, expected, WIDTH, VDD)
+
+
+@pytest.mark.parametrize("read", [
+    {"edge_ns": 5.0, "sample_ns": 9.8, "words": []},
+    {"edge_ns": 5.0, "sample_ns": 9.8, "words": ["0x00FF", 65280]},
+    {"edge_ns": 5.0, "sample_ns": 9.8, "words": 255},
+    {"edge_ns": 5.0, "sample_ns": 9.8},
+    {"edge_ns": 5.0, "word": 255},
+    {"edge_ns": "soon", "sample_ns": 9.8, "word": 255},
+])
+def test_garbled_expected_read_fails(tmp_path, read):
+    (tmp_path / "expect.json").write_text(json.dumps({"width": WIDTH, "reads": [read]}))
+    with pytest.raises(MeasureError, match="unreadable read"):
+        check_reads.load_expect(str(tmp_path / "expect.json"))
+
+
+def test_stimulus_marks_the_read_after_a_reset(tmp_path):
+    import stimulus
+    deck, expect = tmp_path / "reset.sp", tmp_path / "reset.json"
+    stimulus.main(["reset_write", "--deck", str(deck), "--expect", str(expect)])
+    width, reads = check_reads.load_expect(str(expect))
+    assert [len(check_reads.read_words(read)) for read in reads] == [1, 1, 2, 1]
+    assert sorted(reads[2]["words"]) == [OLD, NEW]

@@ -258,7 +258,10 @@ def test_start_up_lines(tmp_path):
 class StandIn:
     """Answers like ngspice, with a cell that is written by a wordline of 150 ps or more."""
 
-    def __init__(self, threshold=150 * PS, drop=None, stop_early=False, start_wrong=False, stuck=False):
+    def __init__(self, threshold=150 * PS, drop=None, stop_early=False, start_wrong=False, stuck=False,
+                 separator="."):
+        self.cell_q = tcrit.cell_node(separator, tcrit.ROW, "q")
+        self.cell_qb = tcrit.cell_node(separator, tcrit.ROW, "qb")
         self.threshold = threshold
         self.stuck = stuck
         self.drop = drop
@@ -297,14 +300,17 @@ class StandIn:
         q = [VDD * (old if moment < flip else new) for moment in times]
         if self.stuck:
             q = [value if moment < flip else VDD / 2 for moment, value in zip(times, q)]
-        series = {"time": times, tcrit.WORDLINE: wordline, tcrit.CELL_Q: q,
-                  tcrit.CELL_QB: [VDD - value for value in q]}
+        series = {"time": times, tcrit.WORDLINE: wordline, self.cell_q: q,
+                  self.cell_qb: [VDD - value for value in q]}
+        if name not in series:
+            return ngshared.take_vector(name, None)
         return series[name]
 
 
-def test_trial_reports_flip_and_wordline_width():
-    session = StandIn()
-    bench = tcrit.Bench(session, VDD)
+@pytest.mark.parametrize("separator", [".", "_"])
+def test_trial_reports_flip_and_wordline_width(separator):
+    session = StandIn(separator=separator)
+    bench = tcrit.Bench(session, VDD, separator)
     flipped, wordline = bench.trial(1 * NS)
     assert flipped
     assert wordline == pytest.approx(1.01 * NS, abs=1 * PS)
@@ -332,8 +338,14 @@ def test_cell_left_between_rails_is_not_written():
     assert not flipped
 
 
+def test_trial_with_the_other_names_fails():
+    bench = tcrit.Bench(StandIn(separator="_"), VDD, ".")
+    with pytest.raises(ngshared.SimulationError, match="missing"):
+        bench.trial(1 * NS)
+
+
 @pytest.mark.parametrize("settings, words", [
-    ({"drop": tcrit.CELL_Q}, "missing"),
+    ({"drop": "xcolumn.xcell15.q"}, "missing"),
     ({"drop": "time"}, "missing"),
     ({"stop_early": True}, "stopped"),
     ({"start_wrong": True}, "did not start"),
@@ -359,11 +371,108 @@ def test_command_without_signoff_fails_and_prints_no_figure():
     assert result.stdout == ""
 
 
+def test_command_with_unknown_column_fails_and_prints_no_figure(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(".subckt column a b\nR1 a b 1\n.ends column\n")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+                       SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.62")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "scripts" / "tcrit.py")],
+        capture_output=True, text=True, env=environment, cwd=ROOT, timeout=60,
+    )
+    assert result.returncode != 0
+    assert "neither" in result.stderr
+    assert result.stdout == ""
+
+
 def test_deck_holds_row_and_load():
     text = tcrit.deck(Path("/header.spice"), Path("/cells.spice"), VDD)
     assert text.splitlines()[0].startswith("tcrit")
     assert text.count(" wl15 vdd vss bitcell") == tcrit.LOAD_CELLS
     assert "cwire wl15 vss 8f" in text
     assert ".ic v(xcolumn.xcell15.q)={(1-data)*vdd}" in text
+    assert "bitcell.sp" not in text
     for bit in range(4):
         assert re.search(rf"^va{bit}\s+a{bit}\s+0\s+\{{vdd\}}$", text, re.MULTILINE)
+
+
+def test_deck_ports_of_decoder_and_column():
+    text = tcrit.deck(Path("/header.spice"), Path("/cells.spice"), VDD)
+    words = " ".join(f"wl{row}" for row in range(16))
+    assert re.search(r"^vrd\s+rd\s+0\s+0$", text, re.MULTILINE)
+    assert f"xdecoder a0 a1 a2 a3 wlen rd {words} dwl vdd vss row_decoder" in text
+    # vdd_sense sits between vdd and vss
+    assert f"xcolumn {words} pre_n wen sae din dout bl blb vdd vdd vss column" in text
+
+
+def test_deck_for_an_extracted_column():
+    text = tcrit.deck(Path("/header.spice"), Path("/cells.spice"), VDD, "_", tcrit.BITCELL)
+    assert f".include {tcrit.BITCELL}" in text
+    assert ".ic v(xcolumn.xcell15_q)={(1-data)*vdd} v(xcolumn.xcell15_qb)={data*vdd}" in text
+    assert ".ic v(xcolumn.xcell14_q)=0 v(xcolumn.xcell14_qb)={vdd}" in text
+    assert ".ic v(xcolumn.xcell3_q)={vdd} v(xcolumn.xcell3_qb)=0" in text
+    # the load cells are subcircuits of the bench itself
+    assert ".ic v(xload1.q)={vdd} v(xload1.qb)=0" in text
+    assert "xcolumn.xcell15.q" not in text
+    assert ".save v(wl15) v(xcolumn.xcell15_q) v(xcolumn.xcell15_qb)" in text
+
+
+# -----------------------------------------------------------------------------
+# Netlist names
+# -----------------------------------------------------------------------------
+
+PORTS = " ".join(f"wl{row}" for row in range(16)) + " pre_n wen sae din dout bl blb vdd vss"
+
+EXTRACTED = f"""* column, extracted by Magic
+.subckt column {PORTS}
+X0 blb wl15 xcell15_qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+X1 vss xcell15_qb xcell15_q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X2 xsense_hold xsense_hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends
+.subckt row_decoder a0 a1 a2 a3 wlen rd wl0 dwl vdd vss
+.ends row_decoder
+"""
+
+SCHEMATIC = f""".subckt bitcell bl blb wl vdd vss
+.ends bitcell
+.subckt column {PORTS}
+xcell14 bl blb wl14 vdd vss bitcell
+xcell15 bl blb wl15 vdd vss bitcell
+.ends column
+"""
+
+
+def test_extracted_column_uses_underscores():
+    assert tcrit.column_separator(EXTRACTED) == "_"
+    assert not tcrit.defines_bitcell(EXTRACTED)
+
+
+def test_schematic_column_uses_dots():
+    assert tcrit.column_separator(SCHEMATIC) == "."
+    assert tcrit.defines_bitcell(SCHEMATIC)
+
+
+def test_project_schematic_column_uses_dots():
+    text = (ROOT / "cells" / "column.sp").read_text()
+    assert tcrit.column_separator(text) == "."
+
+
+def test_names_outside_the_column_are_not_taken():
+    # another subcircuit's net must not decide the column's names
+    text = SCHEMATIC.replace("xcell15 bl", "xcellx bl") + ".subckt other a\nR1 xcell15_q a 1\n.ends other\n"
+    with pytest.raises(tcrit.BenchError, match="neither"):
+        tcrit.column_separator(text)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no subcircuit column"),
+    (EXTRACTED.replace(".subckt column", ".subckt columns"), "no subcircuit column"),
+    (EXTRACTED.replace("xcell15_q ", "xcell15_qx "), "neither"),
+    (SCHEMATIC.replace("xcell15 ", "xcell16 "), "neither"),
+    ("\x00\x01 garbage \n.subckt column a b\n????\n.ends\n", "neither"),
+])
+def test_unknown_netlist_fails_clearly(text, words):
+    with pytest.raises(tcrit.BenchError, match=words):
+        tcrit.column_separator(text)

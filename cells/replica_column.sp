@@ -1,0 +1,63 @@
+* =============================================================================
+* replica_column.sp             Dummy bitline, driver units and detector
+* =============================================================================
+
+.include gates.sp
+.include bitcell.sp
+.include dummy_bitline_driver.sp
+
+.subckt replica_column dwl en0 en1 en2 rd_pre_n detect detect_n vdd vss
+
+* -----------------------------------------------------------------------------
+* Dummy cells
+* -----------------------------------------------------------------------------
+
+* wordlines off, so each loads dbl with its junction and leakage like an
+* unselected bit cell
+xdummy0   dbl vdd vss vdd vss bitcell
+xdummy1   dbl vdd vss vdd vss bitcell
+xdummy2   dbl vdd vss vdd vss bitcell
+xdummy3   dbl vdd vss vdd vss bitcell
+xdummy4   dbl vdd vss vdd vss bitcell
+xdummy5   dbl vdd vss vdd vss bitcell
+xdummy6   dbl vdd vss vdd vss bitcell
+xdummy7   dbl vdd vss vdd vss bitcell
+xdummy8   dbl vdd vss vdd vss bitcell
+xdummy9   dbl vdd vss vdd vss bitcell
+xdummy10  dbl vdd vss vdd vss bitcell
+xdummy11  dbl vdd vss vdd vss bitcell
+xdummy12  dbl vdd vss vdd vss bitcell
+xdummy13  dbl vdd vss vdd vss bitcell
+xdummy14  dbl vdd vss vdd vss bitcell
+xdummy15  dbl vdd vss vdd vss bitcell
+
+* -----------------------------------------------------------------------------
+* Driver units
+* -----------------------------------------------------------------------------
+
+* en0 in every read mode, en1 in all but mode 10, en2 only in mode 01
+xunit0    dbl dwl en0 rd_pre_n vdd vss dummy_bitline_driver
+xunit1    dbl dwl en1 rd_pre_n vdd vss dummy_bitline_driver
+xunit2    dbl dwl en2 rd_pre_n vdd vss dummy_bitline_driver
+xunit3    dbl dwl en2 rd_pre_n vdd vss dummy_bitline_driver
+xunit4    dbl dwl en2 rd_pre_n vdd vss dummy_bitline_driver
+xunit5    dbl dwl en2 rd_pre_n vdd vss dummy_bitline_driver
+
+* -----------------------------------------------------------------------------
+* Delay capacitance, precharge and detector
+* -----------------------------------------------------------------------------
+
+* gate capacitor, with the drawn dbl wire sets T near four t_d
+xcap      vss dbl vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* P1 restores dbl in the clock low time at ss
+xp1       dbl rd_pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Low-threshold devices, so the detector still has gain near its trip point
+* at 1.62 V and -40 C. It drives the sae gate itself, because every stage
+* between dbl and sae adds gate delay that the cell does not track.
+xdetect_n detect   dbl      vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdetect_p detect   dbl      vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xinvert   detect   detect_n vdd vss inv wn=0.84 wp=0.84
+
+.ends replica_column

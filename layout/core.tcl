@@ -1,0 +1,987 @@
+# =============================================================================
+# core.tcl                      Bit cell, data column and replica column
+# =============================================================================
+
+# bit cell lengths, follow cells/bitcell.sp
+set pg_l 1.0
+set pu_l 0.3
+
+set out build/layout
+if {[info exists env(LAYOUT_OUT)]} { set out $env(LAYOUT_OUT) }
+file mkdir $out
+cd $out
+file delete {*}[glob -nocomplain *.mag *.gds]
+
+# replica_column is also a cell name in the kit's libraries, so search only here
+path search .
+drc off
+units internal
+snap internal
+
+
+# -----------------------------------------------------------------------------
+# Drawing primitives, um
+# -----------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    set box {}
+    foreach v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
+        lappend box [format %.3fum $v]
+    }
+    box values {*}$box
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+}
+
+# pad of a cut, e0 on every side and e1 along dir (h or v)
+proc pad {layer x y half e0 e1 dir} {
+    if {$dir eq "h"} { set ex $e1; set ey $e0 } else { set ex $e0; set ey $e1 }
+    rect $layer [expr {$x-$half-$ex}] [expr {$y-$half-$ey}] [expr {$x+$half+$ex}] [expr {$y+$half+$ey}]
+}
+
+proc dcon {type x y {dir v}} {
+    square $type $x $y 0.085
+    pad li $x $y 0.085 0 0.08 $dir
+}
+
+proc pcon {x y {dir v}} {
+    pad poly $x $y 0.085 0.05 0.08 $dir
+    square pc $x $y 0.085
+    pad li $x $y 0.085 0 0.08 $dir
+}
+
+proc mcon {x y {dir h}} {
+    square li $x $y 0.085
+    square mcon $x $y 0.085
+    pad m1 $x $y 0.085 0.03 0.06 $dir
+}
+
+proc via {x y {dir v}} {
+    square via1 $x $y 0.13
+    pad m1 $x $y 0.13 0 0.03 $dir
+    pad m2 $x $y 0.13 0 0.03 $dir
+}
+
+# port label on a patch of metal, so it never relies on a subcell's paint
+proc pin {name layer x y} {
+    square $layer $x $y 0.1
+    label $name c $layer
+    port make
+}
+
+# A strip of devices along x from x, centred on yc, w wide. Items alternate
+# between regions (c contacted, - plain, an optional length after the letter)
+# and gate lengths. Returns the centre of every item.
+proc row {kind x yc w items} {
+    set half [expr {$w/2}]
+    set n [expr {int(($w - 0.25)/0.34 + 1e-6) + 1}]
+    set x0 $x
+    set centres {}
+    set gates {}
+    set cuts {}
+    foreach item $items {
+        if {[string is double -strict $item] && $item > 0} {
+            lappend gates $x $item
+            set len $item
+        } else {
+            set len [string range $item 1 end]
+            if {$len eq ""} { set len [expr {[string index $item 0] eq "c" ? 0.29 : 0.21}] }
+            if {[string index $item 0] eq "c"} { lappend cuts [expr {$x + $len/2}] }
+        }
+        lappend centres [expr {$x + $len/2}]
+        set x [expr {$x + $len}]
+    }
+    rect ${kind}diff $x0 [expr {$yc - $half}] $x [expr {$yc + $half}]
+    foreach {xg len} $gates {
+        rect poly $xg [expr {$yc - $half - 0.13}] [expr {$xg + $len}] [expr {$yc + $half + 0.13}]
+    }
+    set y1 [expr {$yc - 0.17*($n - 1)}]
+    foreach xc $cuts {
+        for {set i 0} {$i < $n} {incr i} {
+            square ${kind}dc $xc [expr {$y1 + 0.34*$i}] 0.085
+        }
+        rect li [expr {$xc - 0.085}] [expr {$y1 - 0.165}] [expr {$xc + 0.085}] [expr {2*$yc - $y1 + 0.165}]
+    }
+    return $centres
+}
+
+# -----------------------------------------------------------------------------
+# Bit cell
+# -----------------------------------------------------------------------------
+
+# met2 tracks of a column: bl, vss, vdd, blb
+proc trunks {y1 y2} {
+    foreach x {0.35 0.75 1.15 1.55} {
+        rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    }
+}
+
+# The bitline edge (y = 0) and the nwell edge (y = cell_h) are both shared
+# with a mirrored neighbour, so their contacts straddle the cell outline.
+proc bitcell {} {
+    global pg_l pu_l cell_w cell_h wl_y
+    load bitcell -force
+
+    # columns
+    set x_bl    0.35
+    set x_blb   1.55
+    set x_mid   0.95
+    set gl      0.635
+    set gr      1.115
+    set x_pq    [expr {min(0.35, $gl + 0.15 - $pu_l - 0.14)}]
+    set x_pqb   [expr {2*$x_mid - $x_pq}]
+
+    # rows
+    set y_wl    [expr {0.14 + $pg_l/2}]
+    set y_nb    [expr {$pg_l + 0.48}]
+    set y_nt    [expr {$y_nb + 0.84}]
+    set y_vss   [expr {($y_nb + $y_nt)/2}]
+    set y_nq    [expr {$y_nt - 0.145}]
+    set y_xq    [expr {$y_nt + 0.275}]
+    set y_xqb   [expr {$y_xq + 0.42}]
+    set y_pb    [expr {$y_xqb + 0.32}]
+    set y_pt    [expr {$y_pb + 0.42}]
+    set y_pc    [expr {($y_pb + $y_pt)/2}]
+    set cell_h  [expr {$y_pt + 0.395}]
+    set cell_w  1.90
+
+    # pass gates and pull-downs
+    rect ndiff 0.14 -0.145 0.56 $y_nb
+    rect ndiff 1.34 -0.145 1.76 $y_nb
+    rect ndiff 0.14 $y_nb 1.76 $y_nt
+    rect poly 0 0.14 $cell_w [expr {0.14 + $pg_l}]
+
+    # pull-ups and the nwell tap
+    rect nwell 0 [expr {$y_pb - 0.18}] $cell_w $cell_h
+    rect pdiff [expr {$x_pq - 0.125}] $y_pb [expr {$x_pqb + 0.125}] $y_pt
+    rect nsd 0.745 [expr {$cell_h - 0.125}] 1.155 [expr {$cell_h + 0.125}]
+
+    # inverter gates, widened to pu_l over the pull-ups
+    set top [expr {$y_pt + 0.13}]
+    rect poly $gl [expr {$y_nb - 0.13}] [expr {$gl + 0.15}] $y_xqb
+    rect poly [expr {$gl + 0.15 - $pu_l}] $y_xqb [expr {$gl + 0.15}] $top
+    rect poly $gr [expr {$y_nb - 0.13}] [expr {$gr + 0.15}] $y_xq
+    rect poly $gr $y_xq [expr {$gr + $pu_l}] $top
+
+    # diffusion contacts
+    dcon ndc $x_bl 0
+    dcon ndc $x_blb 0
+    dcon ndc $x_bl $y_nq
+    dcon ndc $x_blb $y_nq
+    dcon ndc $x_mid $y_vss
+    dcon pdc $x_pq $y_pc
+    dcon pdc $x_pqb $y_pc
+    dcon pdc $x_mid $y_pc
+    dcon nsc $x_mid $cell_h
+
+    # cross coupling, q to the right gate and qb to the left
+    pcon [expr {$gr + 0.075}] $y_xq
+    pcon [expr {$gl + 0.075}] $y_xqb
+    rect li [expr {min($x_pq, $x_bl) - 0.085}] [expr {$y_nq - 0.085}] [expr {max($x_pq, $x_bl) + 0.085}] $y_pc
+    rect li [expr {min($x_pq, $x_bl) - 0.085}] [expr {$y_xq - 0.085}] [expr {$gr + 0.16}] [expr {$y_xq + 0.085}]
+    rect li [expr {min($x_pqb, $x_blb) - 0.085}] [expr {$y_nq - 0.085}] [expr {max($x_pqb, $x_blb) + 0.085}] $y_pc
+    rect li [expr {$gl - 0.01}] [expr {$y_xqb - 0.085}] [expr {max($x_pqb, $x_blb) + 0.085}] [expr {$y_xqb + 0.085}]
+    rect li [expr {$x_mid - 0.085}] $y_pc [expr {$x_mid + 0.085}] $cell_h
+
+    # wordline strap and rails
+    pcon $x_mid $y_wl
+    mcon $x_mid $y_wl
+    mcon $x_mid $y_vss
+    mcon $x_mid $cell_h
+    rect m1 0 [expr {$y_wl - 0.115}] $cell_w [expr {$y_wl + 0.115}]
+    rect m1 0 [expr {$y_vss - 0.115}] $cell_w [expr {$y_vss + 0.115}]
+    rect m1 0 [expr {$cell_h - 0.115}] $cell_w [expr {$cell_h + 0.115}]
+
+    # bitlines and supply trunks
+    foreach x [list $x_bl $x_blb] {
+        mcon $x 0 v
+        via $x 0
+    }
+    via 0.75 $y_vss
+    via 1.15 $cell_h
+    trunks 0 $cell_h
+
+    set wl_y $y_wl
+    box values 0 0 [format %.3fum $cell_w] [format %.3fum $cell_h]
+    property FIXED_BBOX [box values]
+    save bitcell
+}
+
+# ptap row between two bitline edges
+proc strap {} {
+    global cell_w strap_h
+    load strap -force
+    set strap_h 1.08
+    set y [expr {$strap_h/2}]
+
+    rect psd 0.14 [expr {$y - 0.125}] 1.76 [expr {$y + 0.125}]
+    foreach x {0.35 0.95 1.55} {
+        square psc $x $y 0.085
+    }
+    rect li 0.185 [expr {$y - 0.085}] 1.715 [expr {$y + 0.085}]
+
+    mcon 0.95 $y
+    rect m1 0 [expr {$y - 0.115}] $cell_w [expr {$y + 0.115}]
+    via 0.75 $y
+    trunks 0 $strap_h
+
+    box values 0 0 [format %.3fum $cell_w] [format %.3fum $strap_h]
+    property FIXED_BBOX [box values]
+    save strap
+}
+
+# -----------------------------------------------------------------------------
+# Array
+# -----------------------------------------------------------------------------
+
+# Rows from y = 0 up, even rows upright and odd rows flipped. The cell has
+# no substrate tap, so a ptap strap sits at the bottom and after every fourth
+# row, which keeps every nfet well inside the 15 um latch-up distance.
+# Returns each row's wordline height.
+proc cell_array {} {
+    global cell_h strap_h wl_y
+    set y 0
+    set wordlines {}
+    for {set r 0} {$r < 16} {incr r} {
+        if {$r % 4 == 0} {
+            getcell strap child 0 0 parent 0 [format %.3fum $y]
+            set y [expr {$y + $strap_h}]
+        }
+        if {$r % 2} {
+            getcell bitcell child 0 0 parent 0 [format %.3fum [expr {$y + $cell_h}]] v
+            lappend wordlines [expr {$y + $cell_h - $wl_y}]
+        } else {
+            getcell bitcell child 0 0 parent 0 [format %.3fum $y]
+            lappend wordlines [expr {$y + $wl_y}]
+        }
+        set y [expr {$y + $cell_h}]
+    }
+    getcell strap child 0 0 parent 0 [format %.3fum $y]
+    return $wordlines
+}
+
+# -----------------------------------------------------------------------------
+# Precharge, equalizer and write driver
+# -----------------------------------------------------------------------------
+
+proc precharge {left right} {
+    rect nwell -1.46 -4.43 1.94 0
+
+    # precharge pair, gates joined to the equalizer's by a poly bar
+    row p 0.205 -0.6 0.84 {c 0.15 c0.61 0.15 c}
+    row p 0.585 -1.87 0.42 {c 0.15 c}
+    rect poly 0.495 -1.475 0.645 -1.15
+    rect poly 1.255 -1.475 1.405 -1.15
+    rect poly 0.875 -1.53 1.025 -1.4
+    rect poly 0.495 -1.475 1.405 -1.205
+    pcon 0.95 -1.34 h
+    mcon 0.95 -1.34 h
+    rect m1 $left -1.455 $right -1.225
+    pin pre_n m1 [expr {$left + 0.2}] -1.34
+
+    # bitline and vdd contacts
+    mcon 0.35 -0.6 v
+    via 0.35 -0.6
+    rect li 0.865 -0.685 1.235 -0.515
+    mcon 1.15 -0.6 v
+    via 1.15 -0.6
+    mcon 1.55 -0.6 v
+    via 1.55 -0.6
+
+    # equalizer, jogged out to the bitline tracks
+    mcon 0.73 -1.87
+    rect m1 0.35 -1.985 0.73 -1.755
+    via 0.35 -1.87
+    mcon 1.17 -1.87
+    rect m1 1.17 -1.985 1.55 -1.755
+    via 1.55 -1.87
+
+    # restoring pair, each gate strapped across to the other bitline
+    row p 0.205 -3.05 0.42 {c 0.15 c0.61 0.15 c}
+    rect poly 0.495 -2.71 0.645 -2.52
+    pcon 0.57 -2.52
+    mcon 0.57 -2.52
+    rect m1 0.57 -2.635 1.55 -2.405
+    via 1.55 -2.52
+    rect poly 1.255 -3.58 1.405 -3.39
+    pcon 1.33 -3.58
+    mcon 1.33 -3.58
+    rect m1 0.35 -3.695 1.33 -3.465
+    via 0.35 -3.58
+
+    # restoring pair contacts
+    mcon 0.35 -3.05 v
+    via 0.35 -3.05
+    rect li 0.865 -3.135 1.235 -2.965
+    mcon 1.15 -3.05 v
+    via 1.15 -3.05
+    mcon 1.55 -3.05 v
+    via 1.55 -3.05
+
+    # nwell tap
+    rect nsd 0.14 -4.25 1.76 -4.0
+    foreach x {0.35 0.95 1.55} {
+        square nsc $x -4.125 0.085
+    }
+    rect li 0.185 -4.21 1.715 -4.04
+    mcon 1.15 -4.125 v
+    via 1.15 -4.125
+}
+
+proc write_driver {left right} {
+    # din inverter, the pmos in the precharge nwell
+    row p -1.275 -3.0 0.84 {c 0.15 c}
+    row n -1.275 -5.1 0.42 {c 0.15 c}
+    rect poly -0.985 -4.76 -0.835 -3.55
+    pcon -1.03 -4.595
+    mcon -1.03 -4.595
+    rect li -0.775 -5.1 -0.605 -3.0
+    rect li -0.775 -4.68 0.115 -4.51
+
+    # inverter supplies, vdd across to the nwell tap's via
+    rect li -1.215 -4.21 -1.045 -3.0
+    mcon -1.13 -4.125
+    rect m1 -1.13 -4.24 1.15 -4.01
+    rect li -1.215 -5.925 -1.045 -5.1
+    mcon -1.13 -5.84
+
+    # pull-down stacks, mirrored, enables inside
+    row n -0.275 -5.5 1.26 {c 0.15 - 0.15 c}
+    row n 1.085 -5.5 1.26 {c 0.15 - 0.15 c}
+    # data gates: din_n in li from the inverter, din in metal1 over it
+    pcon 0.03 -4.595
+    pcon 1.87 -4.595
+    mcon 1.87 -4.595
+    rect m1 -1.03 -4.71 1.87 -4.48
+    pin din m1 1.4 -4.595
+
+    # enable gates joined under the stacks
+    rect poly 0.375 -6.54 0.525 -6.2
+    rect poly 1.375 -6.54 1.525 -6.2
+    rect poly 0.375 -6.54 1.525 -6.27
+    pcon 0.95 -6.405 h
+    mcon 0.95 -6.405
+    rect m1 $left -6.52 $right -6.29
+    pin wen m1 [expr {$left + 0.2}] -6.405
+
+    # bitline and vss straps
+    mcon 0.67 -5.16
+    rect m1 0.35 -5.275 0.67 -5.045
+    via 0.35 -5.16
+    mcon 1.23 -5.16
+    rect m1 1.23 -5.275 1.55 -5.045
+    via 1.55 -5.16
+
+    mcon -0.13 -5.84
+    mcon 2.03 -5.84
+    rect m1 -1.13 -5.955 2.03 -5.725
+    via 0.75 -5.84
+}
+
+# -----------------------------------------------------------------------------
+# Sense amplifier
+# -----------------------------------------------------------------------------
+
+# sizes, follow cells/sense_amp.sp
+set sa {iso 1.26 lat_p 0.42 lat_n 3.3 lat_n_l 0.3 tail 1.2 foot 0.84 set 0.84
+        flag_p 0.84 flag_n 0.42 keep_pt 0.42 keep_nt 0.42 keep_pc 0.64 keep_nc 0.42
+        drv_p 0.84 drv_n 0.42}
+
+# A dummy gate tied to its own rail contact, contact on the side given
+proc dummy_tie {xg xc y {dir v}} {
+    pcon $xg $y $dir
+    set h [expr {$dir eq "v" ? 0.165 : 0.085}]
+    rect li [expr {min($xg, $xc) - 0.085}] [expr {$y - $h}] [expr {max($xg, $xc) + 0.085}] [expr {$y + $h}]
+}
+
+# The latch is mirrored about x = 0.95, sense on the left and sense_b on the
+# right. Rows run down from the write driver: isolation and load pairs in one
+# nwell, then the input pair, tail, foot, set and reset, and a gate band with
+# the decision flags, the output latch and the dout driver.
+proc sense_amp {} {
+    global sa
+    dict with sa {}
+
+    # isolation pair, dummies at both ends
+    set t1  -7.25
+    set yc  [expr {$t1 - $iso/2}]
+    set b1  [expr {$t1 - $iso}]
+    set ys  [expr {$t1 + 0.32}]
+    set off [expr {0.17*int(($iso - 0.25)/0.34 + 1e-6)}]
+    foreach x0 {-0.915 0.085 1.085 2.085} {
+        row p $x0 $yc $iso {c 0.15 c}
+    }
+    foreach {xg xc} {-0.55 -0.77 2.45 2.67} {
+        rect poly [expr {$xg - 0.075}] $t1 [expr {$xg + 0.075}] $ys
+        dummy_tie $xg $xc $ys h
+        rect li [expr {$xc - 0.085}] $yc [expr {$xc + 0.085}] $ys
+    }
+
+    # sae contacts and line
+    foreach xg {0.45 1.45} {
+        rect poly [expr {$xg - 0.075}] $t1 [expr {$xg + 0.075}] $ys
+        pcon $xg $ys h
+        mcon $xg $ys
+    }
+    rect m1 -1.3 [expr {$ys - 0.115}] 3.2 [expr {$ys + 0.115}]
+
+    # bitline straps and supply rail
+    foreach {xc xt} {0.23 0.35 1.67 1.55} {
+        mcon $xc [expr {$yc + $off}]
+        rect m1 [expr {min($xc, $xt)}] [expr {$yc + $off - 0.115}] [expr {max($xc, $xt)}] [expr {$yc + $off + 0.115}]
+        via $xt [expr {$yc + $off}]
+    }
+    foreach x {-0.77 -0.33 2.23 2.67} {
+        mcon $x [expr {$yc - $off}]
+    }
+    rect m1 -0.77 [expr {$yc - $off - 0.115}] 2.67 [expr {$yc - $off + 0.115}]
+    via 1.15 [expr {$yc - $off}]
+    set ybl [expr {$yc + $off}]
+    set ysup [expr {$yc - $off}]
+
+    # load pair, dummies sharing the outer vdd contact
+    set t2  [expr {$b1 - 0.47}]
+    set yc  [expr {$t2 - $lat_p/2}]
+    set b2  [expr {$t2 - $lat_p}]
+    foreach x {0.67 1.23} {
+        rect li [expr {$x - 0.085}] $yc [expr {$x + 0.085}] [expr {$t1 - $iso/2}]
+    }
+    row p -0.355 $yc $lat_p {c 0.15 c 0.15 c}
+    row p 1.085 $yc $lat_p {c 0.15 c 0.15 c}
+    foreach x {-0.21 0.23 1.67 2.11 2.675} {
+        mcon $x $yc
+    }
+    rect m1 -0.21 [expr {$yc - 0.115}] 2.675 [expr {$yc + 0.115}]
+    via 1.15 $yc
+    rect nsd 2.55 [expr {$yc - 0.205}] 2.8 [expr {$yc + 0.205}]
+    dcon nsc 2.675 $yc
+    rect nwell -1.095 [expr {$b2 - 0.18}] 3.0 [expr {$t1 + 0.18}]
+
+    # dummy contacts pulled outward, clear of the sense column
+    set yd [expr {$b2 - 0.6}]
+    foreach {xg xp xc} {0.01 -0.07 -0.21 1.89 1.97 2.11} {
+        rect poly [expr {$xg - 0.075}] $yd [expr {$xg + 0.075}] $b2
+        dummy_tie $xp $xc $yd h
+        rect li [expr {$xc - 0.085}] $yd [expr {$xc + 0.085}] $yc
+    }
+
+    # input pair, tail contact on the axis
+    set l   $lat_n_l
+    set t3  [expr {$b2 - 1.57}]
+    set yc  [expr {$t3 - $lat_n/2}]
+    set b3  [expr {$t3 - $lat_n}]
+    set x0  [expr {0.805 - $l - 0.29}]
+    set x   [row n $x0 $yc $lat_n [list c $l c $l c]]
+    set xs  [lindex $x 0]
+    set xsb [lindex $x 4]
+    set xd  [expr {$x0 - 0.85 - $l}]
+    row n $xd $yc $lat_n [list c $l c]
+    row n [expr {1.9 - $xd - 0.58 - $l}] $yc $lat_n [list c $l c]
+
+    # end dummies tied to vss
+    set yd [expr {$b3 - 0.36}]
+    foreach side {0 1} {
+        set xg [expr {$xd + 0.29 + $l/2}]
+        set xc [expr {$xd + 0.145}]
+        set xi [expr {$xd + 0.435 + $l}]
+        if {$side} { foreach v {xg xc xi} { set $v [expr {1.9 - [set $v]}] } }
+        rect poly [expr {$xg - $l/2}] $yd [expr {$xg + $l/2}] $b3
+        dummy_tie $xg $xc $yd
+        rect li [expr {$xc - 0.085}] $yd [expr {$xc + 0.085}] $yc
+        mcon $xc $yc
+        mcon $xi $yc
+    }
+    rect m1 [expr {$xd + 0.145}] [expr {$yc - 0.115}] [expr {1.755 - $xd}] [expr {$yc + 0.115}]
+    via 0.75 $yc
+
+    # cross coupling: poly plates join the load and input gates, one contact
+    # each, strapped in metal1 to the far side at two heights
+    set ya [expr {$b2 - 0.69}]
+    set yb [expr {$b2 - 1.12}]
+    rect poly [expr {min(0.375, 0.805 - $l)}] [expr {$t3 + 0.075}] 0.835 [expr {$b2 - 0.075}]
+    rect poly 1.065 [expr {$t3 + 0.075}] [expr {max(1.525, 1.095 + $l)}] [expr {$b2 - 0.075}]
+    pcon 0.70 $yb
+    pcon 1.20 $ya
+    set yj [expr {$b2 - 0.26}]
+    rect li 0.585 [expr {$yj - 0.085}] 0.755 [expr {$b2 + $lat_p/2}]
+    rect li [expr {$xs - 0.085}] [expr {$yj - 0.085}] 0.755 [expr {$yj + 0.085}]
+    rect li [expr {$xs - 0.085}] $yc [expr {$xs + 0.085}] [expr {$yj + 0.085}]
+    rect li 1.145 [expr {$yj - 0.085}] 1.315 [expr {$b2 + $lat_p/2}]
+    rect li 1.145 [expr {$yj - 0.085}] [expr {$xsb + 0.085}] [expr {$yj + 0.085}]
+    rect li [expr {$xsb - 0.085}] $yc [expr {$xsb + 0.085}] [expr {$yj + 0.085}]
+    mcon $xs $ya
+    mcon 1.20 $ya
+    rect m1 $xs [expr {$ya - 0.115}] 1.20 [expr {$ya + 0.115}]
+    via 0.35 $ya
+    mcon 0.70 $yb
+    mcon $xsb $yb
+    rect m1 0.70 [expr {$yb - 0.115}] $xsb [expr {$yb + 0.115}]
+    via 1.55 $yb
+
+    # tail and foot, two fingers each, sae gates joined between them
+    set wt  [expr {$tail/2}]
+    set wf  [expr {$foot/2}]
+    set t4  [expr {$b3 - 0.47}]
+    set b4  [expr {$t4 - $wt}]
+    set t5  [expr {$b4 - 0.6}]
+    set b5  [expr {$t5 - $wf}]
+    set yg  [expr {($b4 + $t5)/2}]
+    row n 0.365 [expr {$t4 - $wt/2}] $wt {c 0.15 c 0.15 c}
+    row n 0.365 [expr {$t5 - $wf/2}] $wf {c 0.15 c 0.15 c}
+    rect li 0.865 [expr {$t4 - $wt/2}] 1.035 [expr {$t3 - $lat_n/2}]
+    foreach x {0.73 1.17} {
+        rect poly [expr {$x - 0.075}] $b4 [expr {$x + 0.075}] $t5
+    }
+    rect poly 0.655 [expr {$yg - 0.075}] 1.245 [expr {$yg + 0.075}]
+    pcon 0.95 $yg h
+    mcon 0.95 $yg
+    rect m1 -1.3 [expr {$yg - 0.115}] 3.2 [expr {$yg + 0.115}]
+
+    # sae runs down both sides in metal2, so its long-range coupling to the
+    # two sense lanes is equal. A single lane on the left gave 20 mV of
+    # systematic offset after extraction.
+    foreach x {-1.3 3.2} {
+        via $x $yg
+        via $x $ys
+        rect m2 [expr {$x - 0.13}] $yg [expr {$x + 0.13}] $ys
+    }
+
+    # vss straps
+    foreach x {0.51 1.39} {
+        rect li [expr {$x - 0.085}] [expr {$t5 - $wf/2}] [expr {$x + 0.085}] [expr {$t4 - $wt/2}]
+        mcon $x [expr {$t4 - $wt/2}]
+    }
+    rect m1 0.51 [expr {$t4 - $wt/2 - 0.115}] 1.39 [expr {$t4 - $wt/2 + 0.115}]
+    via 0.75 [expr {$t4 - $wt/2}]
+
+    # set and reset on the foot, hold and hold_b to the output latch lanes
+    set t6  [expr {$b5 - 0.47}]
+    set yc  [expr {$t6 - $set/2}]
+    set b6  [expr {$t6 - $set}]
+    row n 0.365 $yc $set {c 0.15 c 0.15 c}
+    rect li 0.865 $yc 1.035 [expr {$t5 - $wf/2}]
+    set yh  [expr {$yc + 0.17*int(($set - 0.25)/0.34 + 1e-6)}]
+    mcon 0.51 $yh
+    rect m1 0.51 [expr {$yh - 0.115}] 3.9 [expr {$yh + 0.115}]
+    via 3.9 $yh
+
+    # hold_b leaves upward in li and runs down beside the rows
+    set yq  [expr {$b5 - 0.3}]
+    rect li 1.305 $yq 1.475 $yc
+    rect li 1.305 [expr {$yq - 0.085}] 3.315 [expr {$yq + 0.085}]
+    set yz  [expr {$b6 - 0.275}]
+    foreach {xg xp} {0.73 0.69 1.17 1.21} {
+        rect poly [expr {$xg - 0.075}] $yz [expr {$xg + 0.075}] $b6
+        pcon $xp $yz
+    }
+
+    # gate band: dout driver, flags, output latch keepers
+    set yv  [expr {$yz - 0.305}]
+    set pt  [expr {$yv - 0.25}]
+    set pb  [expr {$pt - max($flag_p, $keep_pt, $keep_pc, $drv_p)}]
+    set y1  [expr {$pb - 0.32}]
+    set y2  [expr {$y1 - 0.55}]
+    set nt  [expr {$y2 - 0.29}]
+    set nb  [expr {$nt - max($flag_n, $keep_nt, $keep_nc, $drv_n)}]
+    set yt  [expr {$nb - 0.395}]
+
+    # driver, flag pair and keeper pair, each pmos over its nmos
+    foreach {x0 wp wn} [list -0.915 $drv_p $drv_n 0.085 $flag_p $flag_n 1.085 $flag_p $flag_n \
+                             2.085 $keep_pt $keep_nt 3.085 $keep_pc $keep_nc] {
+        set xg [lindex [row p $x0 [expr {$pt - $wp/2}] $wp {c 0.15 c}] 1]
+        row n $x0 [expr {$nt - $wn/2}] $wn {c 0.15 c}
+        rect poly [expr {$xg - 0.075}] $nt [expr {$xg + 0.075}] [expr {$pt - $wp}]
+    }
+
+    # supplies, rails and taps
+    rect nwell -1.535 [expr {$pb - 0.18}] 4.52 [expr {$pt + 0.18}]
+    foreach x {-0.77 0.23 1.67 2.23 3.67} {
+        rect li [expr {$x - 0.085}] [expr {$pt - 0.32}] [expr {$x + 0.085}] $yv
+        mcon $x $yv
+        rect li [expr {$x - 0.085}] $yt [expr {$x + 0.085}] [expr {$nt - 0.21}]
+        mcon $x $yt
+    }
+
+    # output columns, pmos drain to nmos drain
+    foreach x {-0.33 0.67 1.23 2.67 3.23} {
+        rect li [expr {$x - 0.085}] [expr {$nt - 0.2}] [expr {$x + 0.085}] [expr {$pt - 0.2}]
+    }
+
+    rect m1 -0.77 [expr {$yv - 0.115}] 4.21 [expr {$yv + 0.115}]
+    via 1.15 $yv
+    rect m1 -0.77 [expr {$yt - 0.115}] 3.67 [expr {$yt + 0.115}]
+    via 0.75 $yt
+    rect nsd 4.085 [expr {$pt - 0.6}] 4.335 $pt
+    square nsc 4.21 [expr {$pt - 0.3}] 0.085
+    rect li 4.125 [expr {$pt - 0.465}] 4.295 $yv
+    mcon 4.21 $yv
+    rect psd -1.42 [expr {$yt - 0.125}] 3.9 [expr {$yt + 0.125}]
+    for {set x -1.21} {$x < 3.8} {set x [expr {$x + 0.44}]} {
+        square psc $x $yt 0.085
+    }
+    rect li -1.375 [expr {$yt - 0.085}] 3.795 [expr {$yt + 0.085}]
+
+    # zero and one up to the reset and set gates
+    rect li 0.585 [expr {$pt - 0.3}] 0.755 $yz
+    rect li 0.585 [expr {$yz - 0.085}] 0.775 [expr {$yz + 0.085}]
+    rect li 1.145 [expr {$pt - 0.3}] 1.315 $yz
+    rect li 1.125 [expr {$yz - 0.085}] 1.315 [expr {$yz + 0.085}]
+
+    # Flag inputs from the sense lanes. The sense_b lane runs on up to ya,
+    # past its via at yb, so both lanes have the same length and neighbours.
+    foreach {xp xl} {0.33 0.35 1.57 1.55} {
+        pcon $xp $y1
+        mcon $xp $y1
+        via $xl $y1
+        rect m2 [expr {$xl - 0.13}] $y1 [expr {$xl + 0.13}] [expr {$ya + 0.16}]
+    }
+
+    # output latch: hold to its gate at y1, hold_b to its gate and the
+    # driver's at y2, the hold lane kept well clear of the sense_b lane
+    rect li 3.145 $yq 3.315 [expr {$pt - 0.2}]
+    pcon -0.67 $y2
+    mcon -0.67 $y2
+    pcon 2.33 $y2
+    mcon 2.33 $y2
+    mcon 3.23 $y2
+    rect m1 -0.67 [expr {$y2 - 0.115}] 3.23 [expr {$y2 + 0.115}]
+    pcon 3.57 $y1
+    mcon 3.57 $y1
+    mcon 2.67 $y1
+    via 3.9 $y1
+    rect m1 2.67 [expr {$y1 - 0.115}] 3.9 [expr {$y1 + 0.115}]
+    rect m2 3.77 $y1 4.03 $yh
+
+    # dout
+    set yo [expr {$nt - $drv_n/2}]
+    mcon -0.33 $yo
+    rect m1 -0.475 [expr {$yo - 0.145}] -0.185 [expr {$yo + 0.145}]
+    pin dout m1 -0.33 $yo
+    pin sae m1 -1.0 $ys
+    return [list $ybl $yt $yv $ysup]
+}
+
+# -----------------------------------------------------------------------------
+# Column
+# -----------------------------------------------------------------------------
+
+proc column {} {
+    load column -force
+    set wordlines [cell_array]
+    set left  -1.46
+    set right 4.52
+    precharge $left $right
+    write_driver $left $right
+    foreach {ybl yvss ysense_bottom ysense_top} [sense_amp] break
+    rect m2 0.22 $ybl 0.48 0
+    rect m2 1.42 $ybl 1.68 0
+    rect m2 0.62 $yvss 0.88 0
+
+    # The vdd trunk ends at the precharge nwell tap. The sense amplifier's
+    # nwells are tied to vdd_sense, its own trunk on the same track below.
+    rect m2 1.02 -4.125 1.28 0
+    rect m2 1.02 $ysense_bottom 1.28 $ysense_top
+
+    # pins
+    foreach y $wordlines r {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        pin wl$r m1 0.15 $y
+    }
+    pin bl  m2 0.35 -0.3
+    pin vss m2 0.75 -0.3
+    pin vdd m2 1.15 -0.3
+    pin blb m2 1.55 -0.3
+    pin vdd_sense m2 1.15 $ysense_top
+    save column
+    gds write column.gds
+}
+
+# -----------------------------------------------------------------------------
+# Replica column
+# -----------------------------------------------------------------------------
+
+# sizes, follow cells/replica_column.sp and cells/dummy_bitline_driver.sp
+set dbd_pass_l  1.0
+set dbd_pass_w  0.84
+set dbd_stack_w 0.42
+set cap_w       2.0
+set cap_l       1.0
+set p1_w        0.84
+# detector stages from dbl, each named by its output: wp wn lp ln lvt
+set inverters   {detect   {2.52 0.84 0.35 0.15 1}
+                 detect_n {0.84 0.84 0.15 0.15 0}}
+set finger_w    2.8
+
+# Inverter in the replica's gate band, each device split into fingers of at
+# most finger_w. Every gate runs to one poly bar at y_in, contacted on the
+# left, and every drain to an li bar on top of it. Returns the input x, the
+# last drain x, the first nmos drain x and the right edge.
+proc inverter {x wp wn lp ln lvt} {
+    global band finger_w
+    dict with band {}
+    set drains {}
+    set gates {}
+    set right $x
+    foreach kind {p n} w [list $wp $wn] l [list $lp $ln] {
+        set nf [expr {int(ceil($w/$finger_w - 1e-6))}]
+        set wf [expr {$w/$nf}]
+        set items c
+        for {set i 0} {$i < $nf} {incr i} { lappend items $l c }
+        if {$kind eq "p"} {
+            set yc [expr {$p_top - $wf/2}]
+            set rail $y_vdd
+            set gate_y [list [expr {$y_in - 0.075}] [expr {$p_top - $wf}]]
+        } else {
+            set yc [expr {$n_top - $wf/2}]
+            set rail $y_vss
+            set gate_y [list $n_top [expr {$y_in + 0.075}]]
+        }
+        set centres [row $kind $x $yc $wf $items]
+        set right [expr {max($right, [lindex $centres end] + 0.145)}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [lindex $centres [expr {2*$k}]]
+            if {$k % 2} {
+                rect li [expr {$xs - 0.085}] [expr {$y_in - 0.085}] [expr {$xs + 0.085}] $yc
+                lappend drains $xs
+                if {$kind eq "n" && $k == 1} { set first $xs }
+            } else {
+                rect li [expr {$xs - 0.085}] $rail [expr {$xs + 0.085}] $yc
+                mcon $xs $rail
+            }
+            if {$k == $nf} break
+            set xg [lindex $centres [expr {2*$k + 1}]]
+            rect poly [expr {$xg - $l/2}] [lindex $gate_y 0] [expr {$xg + $l/2}] [lindex $gate_y 1]
+            lappend gates [expr {$xg + $l/2}]
+            if {$lvt} {
+                set top [expr {$kind eq "p" ? $p_top : $n_top}]
+                rect ${kind}fetlvt [expr {$xg - $l/2}] [expr {$top - $wf}] [expr {$xg + $l/2}] $top
+            }
+        }
+    }
+    set in [expr {$x + 0.245}]
+    pcon $in $y_in
+    rect poly $in [expr {$y_in - 0.075}] [tcl::mathfunc::max {*}$gates] [expr {$y_in + 0.075}]
+    set last [tcl::mathfunc::max {*}$drains]
+    rect li [expr {[tcl::mathfunc::min {*}$drains] - 0.085}] [expr {$y_in - 0.085}] [expr {$last + 0.085}] [expr {$y_in + 0.085}]
+    return [list $in $last $first $right]
+}
+
+# One dummy bitline driver: pass gate and a two-finger pull-down in one
+# strip, the pmos charge stack beside it in an nwell column shared by the
+# units, with z joined under all three.
+proc dbd_unit {} {
+    global dbd_pass_l dbd_pass_w dbd_stack_w dbd_x
+    load dbd -force
+    set top [expr {$dbd_pass_w/2}]
+    set g [expr {$top + 0.275}]
+    set x [row n 0.205 0 $dbd_pass_w [list c $dbd_pass_l c 0.15 c 0.15 c]]
+    foreach {x_dbl x_pass x_z1 x_pull1 x_vss x_pull2 x_z2} $x break
+    set x0 [expr {$x_vss + 1.495}]
+    set y [row p $x0 0 $dbd_stack_w {c 0.15 -0.3 0.15 c}]
+    foreach {x_vdd x_idle - x_charge x_z3} $y break
+    set x_rd [expr {$x0 + 1.215}]
+    rect nwell [expr {$x0 - 0.18}] -0.86 [expr {$x_z3 + 0.325}] 0.86
+    set x_dwl [expr {$x_pass + $dbd_pass_l/2 - 0.135}]
+    set dbd_x [list dwl [expr {$x_vss - 0.42}] en $x_vss vdd $x_vdd rd $x_rd nwell [expr {$x0 - 0.18}] edge [expr {$x_z3 + 0.325}]]
+
+    # gates: dwl, en on a bar over both fingers and on the idle device, and
+    # rd_pre_n on the charge device
+    rect poly [expr {$x_pass - $dbd_pass_l/2}] $top [expr {$x_pass + $dbd_pass_l/2}] [expr {$g - 0.1}]
+    pcon $x_dwl $g
+    mcon $x_dwl $g v
+    rect m1 $x_dwl [expr {$g - 0.16}] [expr {$x_vss - 0.42}] [expr {$g + 0.16}]
+    via [expr {$x_vss - 0.42}] $g
+    rect poly [expr {$x_pull1 - 0.075}] [expr {$top + 0.075}] [expr {$x_pull2 + 0.075}] [expr {$g + 0.135}]
+    pcon $x_vss $g h
+    mcon $x_vss $g
+    foreach {xg xp} [list $x_idle [expr {$x_idle - 0.04}] $x_charge [expr {$x_charge + 0.04}]] {
+        rect poly [expr {$xg - 0.075}] 0 [expr {$xg + 0.075}] [expr {$g - 0.1}]
+        pcon $xp $g
+        mcon $xp $g
+    }
+    rect m1 $x_vss [expr {$g - 0.115}] [expr {$x_idle - 0.04}] [expr {$g + 0.115}]
+    rect m1 [expr {$x_charge + 0.04}] [expr {$g - 0.115}] $x_rd [expr {$g + 0.115}]
+    via $x_rd $g
+
+    # z under the strip, vss, dbl and vdd on the middle line
+    set yb [expr {-$top - 0.17}]
+    foreach xz [list $x_z1 $x_z2 $x_z3] {
+        rect li [expr {$xz - 0.085}] [expr {$yb - 0.085}] [expr {$xz + 0.085}] 0
+    }
+    rect li [expr {$x_z1 - 0.085}] [expr {$yb - 0.085}] [expr {$x_z3 + 0.085}] [expr {$yb + 0.085}]
+    mcon $x_vss 0
+    rect m1 0.75 -0.115 $x_vss 0.115
+    via 0.75 0
+    mcon $x_dbl 0 v
+    via $x_dbl 0
+    mcon $x_vdd 0 v
+    via $x_vdd 0
+    save dbd
+}
+
+proc replica_column {} {
+    global cell_h wl_y band inverters finger_w cap_w cap_l p1_w dbd_pass_w dbd_x
+    load replica_column -force
+    set wordlines [cell_array]
+
+    # dummy rows: wordline to vss, blb to vdd
+    foreach y $wordlines {
+        via 0.75 $y
+    }
+    foreach {y0 y1} $wordlines {
+        via 1.55 [expr {$y0 - $wl_y + $cell_h}]
+    }
+
+    # P1 and rd_pre_n
+    dict with dbd_x {}
+    row p 0.205 -0.6 $p1_w {c 0.15 c}
+    mcon 0.35 -0.6 v
+    via 0.35 -0.6
+    rect li 0.705 -0.685 1.235 -0.515
+    mcon 1.15 -0.6 v
+    via 1.15 -0.6
+    rect poly 0.495 -1.34 0.645 -1.0
+    pcon 0.57 -1.34
+    mcon 0.57 -1.34
+    rect m1 0.57 -1.455 $rd -1.225
+    via $rd -1.34
+    pin rd_pre_n m1 2.0 -1.34
+
+    # detector chain
+    set pmax 0
+    set nmax 0
+    foreach {name size} $inverters {
+        foreach {wp wn} $size break
+        set pmax [expr {max($pmax, $wp/ceil($wp/$finger_w - 1e-6))}]
+        set nmax [expr {max($nmax, $wn/ceil($wn/$finger_w - 1e-6))}]
+    }
+    set y_in [expr {-2.5 - $pmax}]
+    set band [list y_vdd -1.85 p_top -2.1 y_in $y_in n_top [expr {$y_in - 0.4}] y_vss [expr {$y_in - 0.66 - $nmax}]]
+    dict with band {}
+    set x 0.205
+    foreach {name size} $inverters {
+        foreach {wp wn lp ln lvt} $size break
+        set io($name) [inverter $x $wp $wn $lp $ln $lvt]
+        set x_end [lindex $io($name) 3]
+        set x [expr {$x_end + ($lvt ? 0.6 : 0.27)}]
+    }
+
+    # rails, links from dbl through the chain, and the outputs
+    rect m1 0.205 [expr {$y_vdd - 0.115}] [expr {max($x + 0.125, $vdd)}] [expr {$y_vdd + 0.115}]
+    via 1.15 $y_vdd
+    rect m1 0.205 [expr {$y_vss - 0.115}] $x_end [expr {$y_vss + 0.115}]
+    via 0.75 $y_vss
+    set names [dict keys $inverters]
+    foreach from [lrange $names 0 end-1] to [lrange $names 1 end] {
+        set x1 [lindex $io($from) 1]
+        set x2 [lindex $io($to) 0]
+        rect li [expr {$x1 - 0.085}] [expr {$y_in - 0.085}] [expr {$x2 + 0.085}] [expr {$y_in + 0.085}]
+    }
+    mcon [lindex $io([lindex $names 0]) 0] $y_in
+    via 0.35 $y_in
+    foreach name {detect detect_n} {
+        set xo [lindex $io($name) 2]
+        set yo [expr {$y_in - 0.47}]
+        mcon $xo $yo
+        rect m1 [expr {$xo - 0.145}] [expr {$yo - 0.145}] [expr {$xo + 0.145}] [expr {$yo + 0.145}]
+        pin $name m1 $xo $yo
+    }
+
+    # nwell over P1 and the band, tapped at the band's end
+    rect nwell 0.025 [expr {$p_top - $pmax - 0.18}] [expr {$x + 0.43}] 0
+    rect nsd $x [expr {$p_top - $pmax}] [expr {$x + 0.25}] $p_top
+    set n  [expr {int(($pmax - 0.41)/0.34 + 1e-6) + 1}]
+    set y1 [expr {$p_top - $pmax/2 - 0.17*($n - 1)}]
+    for {set i 0} {$i < $n} {incr i} {
+        square nsc [expr {$x + 0.125}] [expr {$y1 + 0.34*$i}] 0.085
+    }
+    rect li [expr {$x + 0.04}] [expr {$y1 - 0.165}] [expr {$x + 0.21}] $y_vdd
+    mcon [expr {$x + 0.125}] $y_vdd
+
+    # driver units, all in one orientation
+    set units {}
+    for {set k 0} {$k < 6} {incr k} {
+        set y [expr {$y_vss - 1.18 - 1.72*$k}]
+        getcell dbd child 0 0 parent 0 [format %.3fum $y]
+        lappend units $y
+    }
+    set g [expr {$dbd_pass_w/2 + 0.275}]
+    foreach y $units e {0 1 2 2 2 2} {
+        set xt [expr {$en + 0.42 + 0.4*$e}]
+        rect m1 $en [expr {$y + $g - 0.115}] $xt [expr {$y + $g + 0.115}]
+        via $xt [expr {$y + $g}]
+    }
+    set y_first [expr {[lindex $units 0] + $g + 0.16}]
+    set y_last  [expr {[lindex $units end] + $g - 0.16}]
+    foreach xt [list $dwl [expr {$en + 0.42}] [expr {$en + 0.82}] [expr {$en + 1.22}]] name {dwl en0 en1 en2} {
+        rect m2 [expr {$xt - 0.13}] $y_last [expr {$xt + 0.13}] $y_first
+        pin $name m2 $xt [expr {$y_first - 0.3}]
+    }
+    rect m2 [expr {$rd - 0.13}] $y_last [expr {$rd + 0.13}] -1.34
+
+    # vdd for the charge stacks, and the tap of their nwell column
+    set ytap [expr {[lindex $units end] - 1.4}]
+    rect nwell $nwell [expr {$ytap - 0.4}] $edge [lindex $units end]
+    rect nsd [expr {$vdd - 0.125}] [expr {$ytap - 0.205}] [expr {$vdd + 0.125}] [expr {$ytap + 0.205}]
+    dcon nsc $vdd $ytap
+    mcon $vdd $ytap v
+    via $vdd $ytap
+    rect m2 [expr {$vdd - 0.13}] $ytap [expr {$vdd + 0.13}] $y_vdd
+    via $vdd $y_vdd
+
+    # Delay capacitor, in two fingers under one gate bar once it is wide. A
+    # long one would reach the charge stacks' nwell, so it then moves below.
+    set nf  [expr {$cap_w >= 0.84 ? 2 : 1}]
+    set top [expr {[lindex $units end] - 1.25}]
+    if {0.205 + 0.29*($nf + 1) + $nf*$cap_l + 0.34 > $nwell} {
+        set top [expr {$ytap - 0.74}]
+    }
+    set wc  [expr {$cap_w/$nf}]
+    set yc  [expr {$top - $wc/2}]
+    set items [list c $cap_l c]
+    if {$nf == 2} { lappend items $cap_l c }
+    set x [row n 0.205 $yc $wc $items]
+    set gy [expr {$top + 0.275}]
+    rect poly 0.495 [expr {$top + 0.075}] [expr {[lindex $x end-1] + $cap_l/2}] [expr {$gy + 0.135}]
+    pcon 0.6 $gy h
+    mcon 0.6 $gy
+    via 0.35 $gy
+    foreach {xc -} $x {
+        mcon $xc $yc
+    }
+    rect m1 0.35 [expr {$yc - 0.115}] [lindex $x end] [expr {$yc + 0.115}]
+    via 0.75 $yc
+
+    # substrate tap
+    set yt [expr {$yc - $wc/2 - 0.395}]
+    rect psd 0.14 [expr {$yt - 0.125}] 3.0 [expr {$yt + 0.125}]
+    foreach x {0.35 0.95 1.55 2.15 2.75} {
+        square psc $x $yt 0.085
+    }
+    rect li 0.185 [expr {$yt - 0.085}] 2.915 [expr {$yt + 0.085}]
+    mcon 0.75 $yt
+    via 0.75 $yt
+
+    # tracks below the array
+    rect m2 0.22 $gy 0.48 0
+    rect m2 0.62 $yt 0.88 0
+    rect m2 1.02 $y_vdd 1.28 0
+
+    pin vdd m2 1.15 -1.0
+    pin vss m2 0.75 -1.0
+    save replica_column
+    gds write replica_column.gds
+}
+
+# -----------------------------------------------------------------------------
+# Build
+# -----------------------------------------------------------------------------
+
+bitcell
+strap
+dbd_unit
+column
+replica_column
+quit -noprompt

@@ -4,24 +4,28 @@ sram16x16 is a 16-word by 16-bit self-timed SRAM macro in SKY130 for a microcont
 
 ## 1 Block diagram
 
-The inputs are held by transparent-low latches in the sequencer, so the address is decoded while clk is low. The rising clock edge starts the access through a transistor clock buffer in the replica block.
+The inputs are held by transparent-low latches in the sequencer, so the address is decoded while clk is low. The rising clock edge starts the access through a transistor clock buffer in the control block. wlen raises the selected wordline and, through a copy of a row driver, the dummy wordline, so the dummy bitline and the data bitlines start to fall together. When the dummy bitline crosses the detector's threshold, detect ends wlen and fires sae.
 
 ```
-  cs we addr[3:0] din[15:0] tm[1:0] rst_n             clk
-                  |                                    |
-      +-----------v-------------+                      |
-      | sequencer               |  latches open while  |
-      | rtl/sram_ctrl.sv        |  clk and pre_n low   |
-      +---+-------------+-------+                      |
-   addr_l |  cs_l, we_l, tm_early, tm_late     din_l   |
-  +-------v------+  +---v-------------------------+    |
-  | row_decoder  |  | replica                     |<---+
-  | NAND2, NOR2, |<-| clock buffer, lead chain,   |
-  | wl drivers   |  | dummy row, 4 DBD units,     |
-  |              |  | detector, done latch        |
-  +------+-------+  +--+------+------+------------+
-         | wl[15:0]    | pre_n| wen  | sae
-  +------v-------------v------v------v------------------------+
+  cs we addr[3:0] din[15:0] tm[1:0] rst_n            clk
+                  |                                   |
+      +-----------v------------+                      |
+      | sequencer              |  latches open while  |
+      | rtl/sram_ctrl.sv       |  clk and pre_n low   |
+      +---+-------------+------+                      |
+   addr_l |  cs_l, we_l, tm_early, tm_late    din_l   |
+  +-------v------+  +---v------------------------+    |
+  | row_decoder  |  | control                    |<---+
+  | predecode,   |<-| clock buffer, wlen, done   |
+  | NOR2, wl and |  | latch, pre_n, wen and sae  |
+  | dummy wl     |  | drivers, unit enables      |
+  | drivers      |  +---^----------+-------------+
+  +--+-------+---+      | detect   | en[2:0], rd_pre_n
+     |       | dwl  +---+----------v-------------+
+     |       +----->| replica_column: 16 dummy   |
+     |              | cells, 6 DBD units, P1,    |
+     | wl[15:0]     | detector                   |
+  +--v--------------+----------------------------+------------+
   | 16 x column: 16 bit cells, precharge and equalizer,       |
   | write driver, sense amplifier with output latch           |
   +-----------------------------+-----------------------------+
@@ -74,7 +78,7 @@ The write critical time is found by a bisection of the wordline pulse with 7 ste
 
 ## 4 Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on signoff/pending), ngspice with d_cosim, Verilator, Yosys, GNU make and the SKY130 kit under `$PDK_ROOT`. The Python scripts use numpy, scipy and pytest in `.venv`, which `.ci/run` installs.
+The project needs these tools on the machine: `signoff` (the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on signoff/pending), ngspice with d_cosim, Verilator, Yosys, Magic, Netgen, KLayout, GNU make and the SKY130 kit under `$PDK_ROOT`. The Python scripts use numpy, scipy and pytest in `.venv`, which the Makefile makes from `python3` when it is missing.
 
 The two commands below set up and run the main job and the tests.
 
@@ -83,7 +87,7 @@ make typical     # builds, then writes and reads the checkerboard and its invers
 make test        # Python tests, then signoff run on each configuration in signoff/
 ```
 
-`make corners` runs the critical path at every corner. `make margin`, `make layout`, `make lvs`, `make pex`, `make model-check` and `make datasheet` belong to later work and stop with a message.
+`make corners` runs the critical path at every corner. `make layout` draws the data column and the replica column with Magic into build/layout, `make lvs` checks them (DRC and LVS through signoff/sram16x16_core.toml) and `make pex` extracts them; signoff/sram16x16.toml then simulates the extracted cells in every bench. `make layout-plot` redraws doc/core_layout.png. `make margin`, `make model-check` and `make datasheet` belong to later work and stop with a message.
 
 ## 5 Contents
 
@@ -91,11 +95,12 @@ The project is laid out as below.
 
 | Path | Contents |
 |------|----------|
-| cells/ | One SPICE subcircuit a block: bitcell, precharge, write_driver, sense_amp, column, dummy_bitline_driver, replica, row_decoder, gates, and the array, core and macro tops |
+| cells/ | One SPICE subcircuit a block: bitcell, precharge, write_driver, sense_amp, column, dummy_bitline_driver, replica_column, control, row_decoder, gates, and the array, core and macro tops |
 | cells/sram_ctrl_cosim.sp | The sequencer in d_cosim with kit output buffers |
 | rtl/ | The sequencer and its d_cosim wrapper, and the make rules that build both forms |
-| benches/ | ngspice decks of the benches in signoff/sram16x16.toml |
+| layout/ | The Magic Tcl script of the drawn core (bit cell, column, replica column) and its plot script |
+| benches/ | ngspice decks of the benches in signoff/sram16x16.toml and signoff/sram16x16_core.toml |
 | scripts/ | Stimulus and initial states, read checks, the TCRIT bisection, the synthesized netlist writer and the run-time report |
-| tests/ | pytest tests of the scripts, their cases, and the planted fault |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design notes and the design review table |
+| tests/ | pytest tests of the scripts and the planted faults |
+| signoff/ | The two configurations, the locked limits and the pending list |
+| doc/ | Design notes, the design review table and the plot of the drawn core |

@@ -117,3 +117,129 @@ Fix: a write counts only when q and qb both end within 20% of the rails after 0.
 Symptom: a 50 ps maximum step moved the wordline width of short pulses by up to 9 ps.
 Cause: short pulses only partly swing the wordline, and a coarse step misplaces their crossings.
 Fix: a 10 ps maximum step, within 1 ps of a 5 ps step.
+
+## 6 Replica timed from wlen
+
+The second design drives the dummy wordline from wlen through a copy of a row driver, so the dummy bitline and the data bitlines start to fall together. The notes below were met while building it. Each figure names its run: "split, nominal" means `signoff sim signoff/sram16x16.toml split --samples 0` at the five corners, on the schematic unless it says extracted.
+
+**Split above 1.3 V at tt with the first sizes.**
+Symptom: with a 0.42/0.6 um pass gate and a 16 fF gate capacitor on dbl, the first run gave T = 764 ps, t_d = 168 ps and a split of 1771 mV at tt (split, nominal).
+Cause: the capacitor made T three times longer than needed, and wlen rose through a NOR2 with a weak series PMOS (300 ps edge).
+Fix: a smaller capacitor, and wlen driven by a NAND4 and a large inverter.
+
+**Detector tripped in the tail of the dummy bitline.**
+Symptom: with a three-stage detector (small first inverter), detect rose 110 to 160 ps after dbl crossed vdd/2, when dbl was already at 0.16 V at ss and 0.43 V at fs (split, nominal).
+Cause: the dummy bitline slows sharply below about 0.3 vdd, where the units' pass gates leave saturation, and the first inverter's output rises through a PMOS with little overdrive at 1.62 V and -40 C. A gate delay there moves the detection point by hundreds of millivolts, and more at sf and ss than at fs.
+Fix: the detector is one inverter of low-threshold devices (LVT, 0.84/0.15 and 2.52/0.35), and it drives the sae gate and the done latch directly, so only two stages lie between it and sae. dbl at detection went to 0.50 to 0.77 V over the corners (extracted).
+
+**Disabled units took charge from the dummy bitline.**
+Symptom: all five corners' dummy bitlines dropped together in the first 100 ps, and T at fs was close to T at sf although the cell current at fs is half (split, nominal).
+Cause: the internal node of each disabled unit was cleared to 0 V before the read, and its pass gate, which opens with dwl, shared that node with dbl. The step is a fixed share of vdd, not a current.
+Fix: a disabled unit's internal node is charged to vdd between reads (two series PMOS, gated by its enable and by rd_pre_n), so it takes no charge as the read starts.
+
+**Long pass gate did not lower the split.**
+Symptom: lengthening the pass gate from 0.6 to 1.5 um lowered the cell current from 72 to 35 uA but the split at tt only from 1262 to 865 mV (split, nominal, schematic, LVT detector).
+Cause: the units' pass gates are as long as the cell's, and their channel charge is a large part of the dummy bitline's capacitance, so T grows with the length as fast as the current falls.
+Fix: none at that level. The length was set at 1.0 um, where the wordline load (about 120 fF) and the bitline current (51 uA at tt) balance. The extracted layout adds about 18 fF to each bitline, which brought the split at tt to 718 mV.
+
+**NMOS-heavy detector.**
+Symptom: a detector with an 8.4/0.15 NMOS and a 0.42/0.5 PMOS, chosen because its static threshold moves least between sf and fs (0.310 and 0.340 of vdd in a DC sweep), detected only at 0.03 V at tt and never at ss, sf and fs (split, nominal).
+Cause: its threshold lies in the slow tail of the dummy bitline.
+Fix: reverted to the LVT inverter.
+
+**Wordline up too long, read energy above the limit.**
+Symptom: read_energy at tt gave 5.68 pJ on the extracted core, with the bitlines 1.73 pJ, the sense amplifiers and outputs 1.24 pJ, the decoder 0.74 pJ, control 0.64 pJ, the sae line 0.58 pJ, the dummy bitline 0.31 pJ, the pre_n line 0.28 pJ and the sequencer 0.18 pJ (read_energy at tt, each block on its own supply branch).
+Cause: the wordline stays up about 930 ps, of which T is about 480 ps, so the bitlines fall to about 0.6 V. About 0.8 pJ of the bitline branch is drawn after sae falls, when the isolation devices reconnect each amplifier's low latch node to its precharged bitline. The 1.0 um pass gates put about 120 fF on each wordline and on the dummy wordline.
+Fix, partly: see the attempts in section 7. The row stays in signoff/pending.
+
+## 7 Attempts on the unmet rows
+
+Each attempt on a row that is still missed is listed below with its change and its figures.
+
+The attempts on the split ratio (largest over smallest mean split, at most 2.0) are listed below.
+
+| Attempt | Change | Splits tt, ss, ff, sf, fs (mV) | Ratio | Run |
+|---------|--------|--------------------------------|-------|-----|
+| 1 | First cut, lead chain from the clock buffer | 264.8, 135.5, 511.8, 55.8, 210.1 | 9.17 | signoff run of the first cut, 40 samples, schematic |
+| 2 | Dummy wordline from wlen, three-stage detector, pass gate 1.0 um | 1177, 1421, 1535, 1515, 706 | 2.17 | split, nominal, schematic |
+| 3 | LVT single-stage detector driving sae, pass gate 1.0 um, 2.0/1.0 capacitor | 718, 785, 934, 967, 478 | 2.02 | split, nominal, extracted |
+| 4 | As 3 with a 4.0/1.0 capacitor | 830, 905, 1082, 1095, 551 | 1.99 | split, nominal, extracted |
+| 5 | As 3 with wlen dropped by a NOR2 on detect and stronger row gates | 813, 904, 1048, 1103, 536 | 2.06 | split, nominal, extracted |
+
+Attempt 3 is the design; attempt 4 met the ratio by 0.5% on nominal runs but costs read energy, and was not kept. The remaining spread comes from the detector: its threshold is 0.43 of vdd at sf and 0.64 at fs (DC sweep of the first cut's PMOS-heavy inverter; 0.42 and 0.52 for the LVT inverter), because the kit's sf and fs corners skew NMOS against PMOS, and the sae path rises through PMOS, which is slowest at sf.
+
+The attempts on read energy (at most 3.0 pJ at tt) are listed below.
+
+| Attempt | Change | Energy (pJ) | Run |
+|---------|--------|-------------|-----|
+| 1 | First cut | 4.31 | signoff run of the first cut, schematic |
+| 2 | Replica from wlen, pass gate 1.0 um, sense amplifier resized (isolation 1.26 um, output driver halved), sae, pre_n and wlen drivers halved | 4.36 schematic, 5.68 extracted | read_energy at tt |
+| 3 | As 2 with wlen dropped by a NOR2 on detect and row gates with 1.68 um PMOS | 5.67 extracted | read_energy at tt |
+
+Attempt 2 is the design. Meeting the row needs a shorter wordline time than the replica allows while its T stays several times t_d, and a sense amplifier whose latch nodes are not restored through the bitlines.
+
+## 8 Sense amplifier for the longer window
+
+**Minimum isolation devices decided wrongly.**
+Symptom: with 0.42 um isolation devices a scratch bench at ss decided wrongly, with the latch nodes still recovering from the previous decision 1.2 ns later, and the latch followed a falling bitline with a gain of only 0.53.
+Cause: the isolation devices restore the latch nodes between reads as well as pass the split.
+Fix: 1.26 um, down from 1.68 um. The load pair went to 0.42/0.15 and the input pair to 3.3/0.3. The offset sigma of 40 samples is 6.38, 6.32 and 6.26 mV at tt, ss and ff (sense_offset on the schematic column), and the amplifier's gate load on sae fell from 6.63 to 5.54 fF.
+
+**Slow read of a 0.**
+Symptom: at ss a read of 0 took 456 ps from sae to dout against 344 ps for a 1.
+Cause: dout's fall waited for the 0.64 um keeper to charge hold_b and the large driver gates.
+Fix: a skewed keeper, a smaller dout driver and flags with strong pull-ups (418 and 362 ps).
+
+**Offset with no mismatch in the column bench.**
+Symptom: the bench on the whole column gave 1.48 mV with no mismatch, with its sign following the first decision.
+Cause: the bitline, pulled down by the grounded latch node through the isolation device, had not settled through the 3 kohm source before the trial.
+Fix: the first decision comes earlier and leaves 1.7 ns to settle (0.08 mV).
+
+**Samples lost at ss in the column bench.**
+Symptom: 38 of 40 samples printed nothing.
+Cause: trials within a fraction of a millivolt of the offset left dout short of a rail when sae fell, because regeneration is slow with the common mode near 0.7 V at -40 C.
+Fix: dout is judged by its side of vdd/2, with the first-decision, run-length and two-outcome guards kept.
+
+## 9 Drawn core
+
+**Kit cell loaded by name.**
+Symptom: 18,839 DRC errors in the first replica column.
+Cause: Magic found a cell named replica_column in the kit's libraries through its search path.
+Fix: the script searches only its own build folder.
+
+**Latch-up rule in the array.**
+Symptom: Magic's full rules flagged every NMOS of the array as more than 15 um from a substrate tap.
+Cause: the bit cell has no tap of its own.
+Fix: a tap strap row below the array and after every fourth row.
+
+**Systematic offset after extraction.**
+Symptom: the drawn column showed 20 mV of offset with no mismatch.
+Cause: one sae lane on metal2 coupled 0.27 fF into one latch node and 0.09 fF into the other.
+Fix: the sae lane is mirrored, the shorter latch lane is extended to match and the hold lane moved away. The offset with no mismatch is -1.48 mV (sense_offset on the extracted column, tt).
+
+**Estimated loads against the drawn column.**
+Symptom: the split bench's wordline and sae times were 49 and 82 ps earlier than critical_path's at tt once the column was extracted.
+Cause: the load columns of the split bench lacked the drawn column's wire (4.05 fF on sae, 0.83 fF on each wordline, 17.7 fF on each bitline).
+Fix: the load columns carry the extracted wire capacitance. Both times then agree within 7 ps at tt (split and critical_path at tt, nominal).
+
+## 10 Benches and run time
+
+**Reset in a write raced the data latches.**
+Symptom: in reset_write at tt, din_l cleared 52 ps before wl9 fell through 50% while wen was still high, and bl15 was pulled to 1.24 V. The cell had already flipped, so the read was right.
+Cause: wen was held until the rows were low, while the sequencer clears din_l 0.46 ns after rst_n.
+Fix: rst_n enters the wen gate, so wen falls at once.
+
+**Dummy cells settle low.**
+Symptom: with no initial condition the 16 dummy cells of the extracted replica column settle with q low, in 0.41 ns at tt and 2.7 ns at ss, before the first clock edge.
+Cause: the extracted dummy cells have no named inner nets, so no .ic reaches them.
+Fix: none needed. The dummy bitline is at vdd at every read edge, and the cells load it like unselected cells.
+
+**TCRIT at fs is worse hot than cold.**
+Symptom: tcrit at fs gave a ratio of 0.20 to 0.30 at 125 C and 0.078 to 0.086 at -40 C (4 samples each).
+Cause: the 1.0 um pass gate loses more current hot than the pull-up does.
+Fix: none needed, both are below 0.5. The project row holds fs at -40 C as planned, and the 125 C figure is recorded here.
+
+**Slow typical run.**
+Symptom: typical took 647 s of CPU, 74% in device evaluation, over 16,704 time points with 22% rejected.
+Cause: with d_cosim in the deck ngspice forces trtol to 1, so truncation error sets 5 to 40 ps steps in every active window. The 50 ps maximum step only mattered while idle, and d_cosim needs only a step below its 300 ps delay.
+Fix: typical uses a 250 ps maximum step and vntol of 100 uV, 8% less CPU, dout edges within 3.6 ps. Looser trtol or device bypass moved the sense timing by 10 to 45 ps and was not used.
