@@ -50,31 +50,49 @@ The macro has the pins below. The clock runs at up to 100 MHz with a duty cycle 
 
 ## 3 Results
 
-The figures below come from the run `signoff run signoff/sram16x16.toml` of this revision, on the schematic (no layout is drawn yet). Each bench is named in the second column, and the corner or statistic in the last. Rows that are not met stand in signoff/pending with their reason.
+The figures below come from `signoff run signoff/sram16x16.toml` and `signoff run signoff/sram16x16_core.toml` in the continuous-integration run of commit ab0ffac, in a fresh clone (SIGNOFF OPEN and SIGNOFF PASS). The data column and the replica column are simulated from their extracted layouts (capacitance only), and control, the row decoder and the sequencer from their schematics. signoff labels such figures "on the schematic", because not every block is drawn. Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Bench | Limit | Figure | Where |
 |-----|-------|-------|--------|-------|
 | function_typical | typical | at least 512 bit | 512 bit | tt |
 | function_corners | critical_path | at least 32 bit | 32 bit | every corner |
-| access_time | critical_path | at most 4.0 ns | 1.66 ns | ss, worst of five corners |
-| access_time_stretch | critical_path | at most 3.0 ns | 1.66 ns | ss, worst of five corners |
-| sense_offset_sigma | sense_offset | at most 8 mV | 5.77 mV | tt, sigma of 40 samples |
-| split_mean | split | at least 40 mV | 264.8, 135.5, 511.8, 55.8, 210.1 mV | tt, ss, ff, sf, fs, mean of 40 samples |
-| split_sigma | split | no limit | 65.4, 75.6, 84.1, 58.0, 46.1 mV | tt, ss, ff, sf, fs, 40 samples |
-| split_margin (goal) | split | at least 40 mV | -29.6, -204.6, 133.1, -205.3, 2.4 mV | tt, ss, ff, sf, fs; not met |
-| split_ratio (goal) | split | at most 2.0 | 9.17 | five corners; not met |
-| write_tcrit | tcrit | at most 0.5 | 0.0445 | sf, worst of 40 samples |
+| access_time | critical_path | at most 4.0 ns | 2.90 ns | ss, worst of five corners |
+| access_time_stretch | critical_path | at most 3.0 ns | 2.90 ns | ss, worst of five corners |
+| sense_offset_sigma | sense_offset | at most 8 mV | 5.93 mV | tt, sigma of 40 samples, drawn column |
+| split_mean | split | at least 40 mV | 730.2, 801.1, 952.5, 983.1, 480.6 mV | tt, ss, ff, sf, fs, mean of 40 samples |
+| split_sigma | split | no limit | 21.5, 30.9, 26.6, 33.8, 15.2 mV | tt, ss, ff, sf, fs, 40 samples |
+| split_margin (goal) | split | at least 40 mV | 633.3, 662.2, 832.8, 831.1, 412.3 mV | tt, ss, ff, sf, fs |
+| split_ratio (goal) | split | at most 2.0 | 2.045 | five corners; not met |
+| write_tcrit | tcrit | at most 0.5 | 0.0789 | sf, worst of 40 samples |
 | write_every_sample | tcrit | at least 1 | 1 | sf, every one of 40 samples |
-| read_energy | read_energy | at most 3 pJ | 4.31 pJ | tt; not met |
-| early_split_ratio | test_modes | 0.40 to 0.70 | 0.601 | tt |
-| late_split_ratio (project) | test_modes | at least 1.3 | 1.87 | tt |
+| write_tcrit_fs (project) | tcrit | at most 0.5 | 0.0876 | fs at -40 C, worst of 40 samples |
+| write_every_sample_fs (project) | tcrit | at least 1 | 1 | fs at -40 C, every one of 40 samples |
+| read_energy | read_energy | at most 3 pJ | 5.68 pJ | tt; not met |
+| early_split_ratio | test_modes | 0.40 to 0.70 | 0.607 | tt |
+| late_split_ratio (project) | test_modes | at least 1.3 | 1.566 | tt |
 | test_mode_reads (project) | test_modes | at least 80 bit | 80 bit | tt |
-| order_wordline (project) | critical_path | at least 0 ns | 0.080 ns | ff, worst of five corners |
-| order_sense (project) | critical_path | at least 0 ns | 0.186 ns | ff, worst of five corners |
-| long_write_sense (project) | long_write | at most 0.1 | 0.0058 | fs, clk high for 20 us |
+| order_wordline (project) | critical_path | at least 0 ns | 0.207 ns | ff, worst of five corners |
+| order_sense (project) | critical_path | at least 0 ns | 0.318 ns | ff, worst of five corners |
+| long_write_sense (project) | long_write | at most 0.1 | 0.0077 | fs, clk high for 20 us |
+| reset_write_reads (project) | reset_write | at least 64 bit | 64 bit | tt |
+| sense_offset_sigma_column (core) | sense_offset | at most 8 mV | 5.93 mV | tt, ss and ff, worst sigma of 40 samples, drawn column |
+| drc, lvs, pex (core) | | zero errors, match | passed | column (566.3 um2) and replica_column (453.5 um2) |
 | model, logic and flow rows | none | | not built | listed in signoff/pending |
 
-The write critical time is found by a bisection of the wordline pulse with 7 steps, so it reads high by up to one step (35 ps of wlen).
+The mode-00 split at tt is 727 mV in test_modes. The replica delay T is 2.6 to 3.1 times t_d (split, every corner, all 40 samples), and the dummy wordline follows the wordline by -18 to 27 ps. The read energy of 5.68 pJ breaks down by supply branch as below (read_energy at tt in the same run; pJ per read).
+
+| Branch | Energy (pJ) | Budget (pJ) |
+|--------|-------------|-------------|
+| Bitlines (cells, precharge, write drivers) | 1.73 | 0.60 |
+| Sense amplifiers and outputs | 1.23 | 0.80 |
+| Wordline and decoder | 0.74 | 0.30 |
+| Control (clock buffer, wlen, wen, done latch) | 0.64 | 0.15 |
+| sae line | 0.58 | 0.25 |
+| Dummy bitline | 0.31 | 0.15 |
+| pre_n line | 0.28 | 0.15 |
+| Sequencer | 0.18 | 0.25 |
+
+The write critical time is found by a bisection of the wordline pulse with 7 steps, so it reads high by up to one step (35 ps of wlen). The CI run took 1019 s for `make test` on 8 cores, with 118 one-thread minutes over 330 runs (split 61, tcrit 24, typical 13).
 
 ## 4 Use
 

@@ -148,7 +148,7 @@ Cause: its threshold lies in the slow tail of the dummy bitline.
 Fix: reverted to the LVT inverter.
 
 **Wordline up too long, read energy above the limit.**
-Symptom: read_energy at tt gave 5.68 pJ on the extracted core, with the bitlines 1.73 pJ, the sense amplifiers and outputs 1.24 pJ, the decoder 0.74 pJ, control 0.64 pJ, the sae line 0.58 pJ, the dummy bitline 0.31 pJ, the pre_n line 0.28 pJ and the sequencer 0.18 pJ (read_energy at tt, each block on its own supply branch).
+Symptom: read_energy at tt gave 5.68 pJ with the extracted column and replica column, with the bitlines 1.73 pJ, the sense amplifiers and outputs 1.23 pJ, the decoder 0.74 pJ, control 0.64 pJ, the sae line 0.58 pJ, the dummy bitline 0.31 pJ, the pre_n line 0.28 pJ and the sequencer 0.18 pJ (read_energy at tt in the CI run of commit ab0ffac, each block on its own supply branch).
 Cause: the wordline stays up about 930 ps, of which T is about 480 ps, so the bitlines fall to about 0.6 V. About 0.8 pJ of the bitline branch is drawn after sae falls, when the isolation devices reconnect each amplifier's low latch node to its precharged bitline. The 1.0 um pass gates put about 120 fF on each wordline and on the dummy wordline.
 Fix, partly: see the attempts in section 7. The row stays in signoff/pending.
 
@@ -166,7 +166,7 @@ The attempts on the split ratio (largest over smallest mean split, at most 2.0) 
 | 4 | As 3 with a 4.0/1.0 capacitor | 830, 905, 1082, 1095, 551 | 1.99 | split, nominal, extracted |
 | 5 | As 3 with wlen dropped by a NOR2 on detect and stronger row gates | 813, 904, 1048, 1103, 536 | 2.06 | split, nominal, extracted |
 
-Attempt 3 is the design; attempt 4 met the ratio by 0.5% on nominal runs but costs read energy, and was not kept. The remaining spread comes from the detector: its threshold is 0.43 of vdd at sf and 0.64 at fs (DC sweep of the first cut's PMOS-heavy inverter; 0.42 and 0.52 for the LVT inverter), because the kit's sf and fs corners skew NMOS against PMOS, and the sae path rises through PMOS, which is slowest at sf.
+Attempt 3 is the design. With 40 samples at each corner it gives means of 730.2, 801.1, 952.5, 983.1 and 480.6 mV and a ratio of 2.045 (split in the CI run of commit ab0ffac). Attempt 4 met the ratio by 0.5% on nominal runs but costs read energy, and was not kept. The remaining spread comes from the detector: its threshold is 0.43 of vdd at sf and 0.64 at fs (DC sweep of the first cut's PMOS-heavy inverter; 0.42 and 0.52 for the LVT inverter), because the kit's sf and fs corners skew NMOS against PMOS, and the sae path rises through PMOS, which is slowest at sf.
 
 The attempts on read energy (at most 3.0 pJ at tt) are listed below.
 
@@ -243,3 +243,16 @@ Fix: none needed, both are below 0.5. The project row holds fs at -40 C as plann
 Symptom: typical took 647 s of CPU, 74% in device evaluation, over 16,704 time points with 22% rejected.
 Cause: with d_cosim in the deck ngspice forces trtol to 1, so truncation error sets 5 to 40 ps steps in every active window. The 50 ps maximum step only mattered while idle, and d_cosim needs only a step below its 300 ps delay.
 Fix: typical uses a 250 ps maximum step and vntol of 100 uV, 8% less CPU, dout edges within 3.6 ps. Looser trtol or device bypass moved the sense timing by 10 to 45 ps and was not used.
+
+## 11 Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow, with `signoff sim signoff/sram16x16.toml critical_path split sense_offset --corner C --at ... --samples 0` on the extracted column and replica column. critical_path covers the decoder, control, both columns' writes and reads and the order margins, split covers the replica, and sense_offset the drawn column's amplifier. TCRIT was not run at the crossings. The figures are listed below.
+
+| Crossing | Bits read | Access (ns) | Order wl, sae (ns) | Split (mV) | T, t_d (ps) | Offset, no mismatch (mV) |
+|----------|-----------|-------------|--------------------|------------|-------------|--------------------------|
+| ss, 125 C, 1.62 V | 32 of 32 | 2.975 | 0.415, 0.680 | 529 | 718, 241 | -1.48 |
+| ff, 125 C, 1.62 V | 32 of 32 | 2.177 | 0.300, 0.473 | 589 | 581, 183 | -1.33 |
+| fs, -40 C, 1.98 V | 32 of 32 | 1.605 | 0.230, 0.367 | 788 | 350, 125 | -1.48 |
+| sf, 125 C, 1.62 V | 32 of 32 | 2.514 | 0.348, 0.547 | 663 | 675, 204 | -1.48 |
+
+Every block works at the four crossings. The access time at ss and 125 C, 2.975 ns, is the longest measured and lies within 25 ps of the stretch limit of 3.0 ns, so it is kept here as a known margin rather than as a row.
