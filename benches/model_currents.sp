@@ -55,7 +55,7 @@ vcblb cblb  0 {vdd}
 
 * The pass gates are on, so each unit's inner node follows dbl, as in a
 * read for the units that are not enabled.
-xreplica dwl uoff uoff uoff rd_pre_n detect detect_n vdd vss replica_column
+xreplica dwl uoff uoff uoff rd_pre_n vdd detect stop vdd vss replica_column
 
 * dbl is an inner net of the replica column, reached by its path
 vdbl  xreplica.dbl 0 pwl(0 {vdd} 1n {vdd} 3n 0)

@@ -9,9 +9,9 @@ vss   vss 0 0
 * and en1 (modes 00 and 11), and all three enables (mode 01). The dummy
 * wordline is high and rd_pre_n is high, as in a read after the replica
 * starts. The deck sweeps vsweep from 0 to vdd.
-xone dwl on  off off rd_pre_n detect1 detect1_n vdd vss replica_column
-xtwo dwl on  on  off rd_pre_n detect2 detect2_n vdd vss replica_column
-xsix dwl on  on  on  rd_pre_n detect6 detect6_n vdd vss replica_column
+xone dwl on  off off rd_pre_n vdd detect1 stop1 vdd vss replica_column
+xtwo dwl on  on  off rd_pre_n vdd detect2 stop2 vdd vss replica_column
+xsix dwl on  on  on  rd_pre_n vdd detect6 stop6 vdd vss replica_column
 
 vdwl  dwl      0 {vdd}
 vrdp  rd_pre_n 0 {vdd}

@@ -4,26 +4,30 @@
 
 .include gates.sp
 
-.subckt control clk rst_n cs_l we_l tm_early tm_late detect detect_n dwl wlen rd en0 en1 en2 rd_pre_n pre_n wen sae vdd vdd_sae vdd_pre vss
+.subckt control clk rst_n cs_l we_l tm_early tm_late detect stop dwl wlen rd en0 en1 en2 rd_pre_n done_n pre_n wen sae vdd vdd_sae vdd_pre vss
 
 * -----------------------------------------------------------------------------
-* Access type and unit enables, settled while clk is low
+* Access type, settled while clk is low
 * -----------------------------------------------------------------------------
 
 xwe_inv   we_l     we_n     vdd vss inv   wn=0.42 wp=0.84
 xrd_nand  cs_l we_n rd_n    vdd vss nand2 wn=0.42 wp=0.42
-* rd also selects the dummy wordline driver and en0
-xrd_inv   rd_n     rd       vdd vss inv   wn=0.84 wp=1.68
+* rd also selects the dummy wordline driver
+xrd_inv   rd_n     rd       vdd vss inv   wn=0.42 wp=0.84
 xwr_nand  cs_l we_l wr_n    vdd vss nand2 wn=0.42 wp=0.42
 xwr_inv   wr_n     wr       vdd vss inv   wn=0.42 wp=0.84
+xearly    tm_early early_n  vdd vss inv   wn=0.42 wp=0.84
 
-xen0_buf  rd_n     en0      vdd vss inv   wn=0.42 wp=0.84
-xlate_inv tm_late  late_n   vdd vss inv   wn=0.42 wp=0.84
-xen1_nand rd late_n en1_n   vdd vss nand2 wn=0.42 wp=0.42
-xen1_inv  en1_n    en1      vdd vss inv   wn=0.42 wp=0.84
-xen2_nand rd tm_early en2_n vdd vss nand2 wn=0.42 wp=0.42
+* -----------------------------------------------------------------------------
+* Unit enables, removed by the detector
+* -----------------------------------------------------------------------------
+
+* stop ends the units' discharge at once, so dbl stops near the
+* detector's threshold
+xen0_nor  rd_n stop en0              vdd vss nor2  wn=0.42 wp=0.84
+xen1_nor  rd_n tm_late stop en1      vdd vss nor3  wn=0.42 wp=0.84
 * four pull-downs on en2
-xen2_inv  en2_n    en2      vdd vss inv   wn=0.84 wp=1.68
+xen2_nor  rd_n early_n stop en2      vdd vss nor3  wn=0.84 wp=1.26
 
 * -----------------------------------------------------------------------------
 * Clock buffer, gated by reset
@@ -44,6 +48,7 @@ xrdgo_inv rd_go_n  rd_pre_n vdd vss inv   wn=0.42 wp=0.84
 xset      detect rd_pre_n set_n vdd vss nand2 wn=0.42 wp=0.42
 xdone     set_n hold_n done     vdd vss nand2 wn=0.42 wp=0.42
 xhold     go done hold_n        vdd vss nand2 wn=0.42 wp=0.42
+* also the detector's foot
 xdone_inv done     done_n   vdd vss inv   wn=0.42 wp=0.84
 
 * -----------------------------------------------------------------------------
@@ -53,10 +58,10 @@ xdone_inv done     done_n   vdd vss inv   wn=0.42 wp=0.84
 * The detector fires sae straight through two stages, and the latch holds it
 * until the clock falls, so a dummy bitline that leaks back up in a long
 * clock high time cannot end it.
-xsae_gate detect done rst_n sae_n vdd vss oai21 wn=1.68 wp=1.68
+xsae_gate detect done rst_n sae_n vdd vss oai21 wn=5.04 wp=0.84
 * sae and pre_n drivers on their own supply pins, so the read energy of each
 * line can be measured
-xsae_drv  sae_n    sae      vdd_sae vss inv   wn=2.52 wp=7.56
+xsae_drv  sae_n    sae      vdd_sae vss inv   wn=2.52 wp=16.8
 
 * -----------------------------------------------------------------------------
 * Precharge, off before the rows rise and back after they fall
@@ -67,13 +72,14 @@ xsae_drv  sae_n    sae      vdd_sae vss inv   wn=2.52 wp=7.56
 xsae_low  sae      sae_low  vdd vss inv   wn=0.42 wp=2.52
 xsae_high sae_low  sae_high vdd vss inv   wn=0.42 wp=0.84
 xfin      sae_high we_n fin_n vdd vss nand2 wn=0.42 wp=0.42
-xpending  go cs_l fin_n pending_n vdd vss nand3 wn=0.84 wp=0.84
+
+* The clock releases the precharge through two stages: pending_n falls at
+* the edge of an access, and the pre_n driver is itself the NAND3.
+xpending  clk rst_n cs_l fin_n pending_n vdd vss nand4 wn=1.68 wp=0.42
 xrows     dwl wlen rows_low vdd vss nor2  wn=0.42 wp=1.68
 xwen_low  wen      wen_low  vdd vss inv   wn=0.42 wp=0.84
-xbusy     rows_low wen_low pending_n busy vdd vss nand3 wn=0.84 wp=0.84
-xbusy_inv busy     busy_n   vdd vss inv   wn=0.84 wp=1.26
 * 32 precharge and 16 equalizer gates
-xpre_drv  busy_n   pre_n    vdd_pre vss inv   wn=1.68 wp=3.36
+xpre_drv  rows_low wen_low pending_n pre_n vdd_pre vss nand3 wn=3.36 wp=3.36
 
 * The rows wait for pre_n to pass vdd - |vtp|, so the precharge is off
 * whatever the corner. This inverter trips high for that reason.
@@ -81,12 +87,12 @@ xpre_low  pre_n    pre_low  vdd vss inv   wn=0.42 wp=2.52
 xpre_high pre_low  pre_high vdd vss inv   wn=0.42 wp=0.84
 
 * -----------------------------------------------------------------------------
-* wlen, dropped by the detector at once
+* wlen, dropped by the stop detector in one stage
 * -----------------------------------------------------------------------------
 
-xwlen_gate go pre_high done_n detect_n wlen_n vdd vss nand4 wn=1.68 wp=2.52
+xwlen_gate go pre_high done_n wlen_n vdd vss nand3 wn=1.26 wp=1.26
 * 17 row driver inputs and the wire
-xwlen_drv wlen_n   wlen     vdd vss inv   wn=1.68 wp=3.36
+xwlen_drv wlen_n stop wlen    vdd vss nor2  wn=3.36 wp=7.56
 
 * -----------------------------------------------------------------------------
 * Write enable, held until the rows are down

@@ -2,11 +2,10 @@
 * replica_column.sp             Dummy bitline, driver units and detector
 * =============================================================================
 
-.include gates.sp
 .include bitcell.sp
 .include dummy_bitline_driver.sp
 
-.subckt replica_column dwl en0 en1 en2 rd_pre_n detect detect_n vdd vss
+.subckt replica_column dwl en0 en1 en2 rd_pre_n done_n detect stop vdd vss
 
 * -----------------------------------------------------------------------------
 * Dummy cells
@@ -44,20 +43,21 @@ xunit4    dbl dwl en2 rd_pre_n vdd vss dummy_bitline_driver
 xunit5    dbl dwl en2 rd_pre_n vdd vss dummy_bitline_driver
 
 * -----------------------------------------------------------------------------
-* Delay capacitance, precharge and detector
+* Precharge and detector
 * -----------------------------------------------------------------------------
-
-* gate capacitor, with the drawn dbl wire sets T near four t_d
-xcap      vss dbl vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * P1 restores dbl in the clock low time at ss
 xp1       dbl rd_pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Low-threshold devices, so the detector still has gain near its trip point
-* at 1.62 V and -40 C. It drives the sae gate itself, because every stage
-* between dbl and sae adds gate delay that the cell does not track.
-xdetect_n detect   dbl      vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Two detectors of low-threshold devices with a strong PMOS, so each trips
+* where dbl still falls fast. detect fires sae, and stop ends wlen and the
+* units' enables, so neither carries the other's load. Their shared foot
+* opens once the done latch is set, because a dbl parked near mid-rail
+* would hold both in crowbar conduction for the rest of the clock high time.
 xdetect_p detect   dbl      vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xinvert   detect   detect_n vdd vss inv wn=0.84 wp=0.84
+xdetect_n detect   dbl      foot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstop_p   stop     dbl      vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xstop_n   stop     dbl      foot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot     foot     done_n   vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends replica_column
