@@ -24,8 +24,8 @@ xearly    tm_early early_n  vdd vss inv   wn=0.42 wp=0.84
 
 * stop ends the units' discharge at once, so dbl stops near the
 * detector's threshold
-xen0_nor  rd_n stop en0              vdd vss nor2  wn=0.42 wp=0.84
-xen1_nor  rd_n tm_late stop en1      vdd vss nor3  wn=0.42 wp=0.84
+xen0_nor  rd_n stop en0              vdd vss nor2  wn=0.84 wp=0.84
+xen1_nor  rd_n tm_late stop en1      vdd vss nor3  wn=0.84 wp=0.84
 * four pull-downs on en2
 xen2_nor  rd_n early_n stop en2      vdd vss nor3  wn=0.84 wp=1.26
 
@@ -92,7 +92,7 @@ xpre_high pre_low  pre_high vdd vss inv   wn=0.42 wp=0.84
 
 xwlen_gate go pre_high done_n wlen_n vdd vss nand3 wn=1.26 wp=1.26
 * 17 row driver inputs and the wire
-xwlen_drv wlen_n stop wlen    vdd vss nor2  wn=3.36 wp=7.56
+xwlen_drv wlen_n stop wlen    vdd vss nor2  wn=7.56 wp=7.56
 
 * -----------------------------------------------------------------------------
 * Write enable, held until the rows are down

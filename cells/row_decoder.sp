@@ -55,38 +55,38 @@ xsel15  low3_n high3_n sel15  vdd vss nor2 wn=0.42 wp=1.68
 
 * The inverter drives 32 pass gates of 1.0 um length (about 115 fF) and
 * about 8 fF of wire.
-xgate0   sel0   wlen wl0_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv0    wl0_n wl0   vdd vss inv wn=4.2 wp=5.04
-xgate1   sel1   wlen wl1_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv1    wl1_n wl1   vdd vss inv wn=4.2 wp=5.04
-xgate2   sel2   wlen wl2_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv2    wl2_n wl2   vdd vss inv wn=4.2 wp=5.04
-xgate3   sel3   wlen wl3_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv3    wl3_n wl3   vdd vss inv wn=4.2 wp=5.04
-xgate4   sel4   wlen wl4_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv4    wl4_n wl4   vdd vss inv wn=4.2 wp=5.04
-xgate5   sel5   wlen wl5_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv5    wl5_n wl5   vdd vss inv wn=4.2 wp=5.04
-xgate6   sel6   wlen wl6_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv6    wl6_n wl6   vdd vss inv wn=4.2 wp=5.04
-xgate7   sel7   wlen wl7_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv7    wl7_n wl7   vdd vss inv wn=4.2 wp=5.04
-xgate8   sel8   wlen wl8_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv8    wl8_n wl8   vdd vss inv wn=4.2 wp=5.04
-xgate9   sel9   wlen wl9_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv9    wl9_n wl9   vdd vss inv wn=4.2 wp=5.04
-xgate10  sel10  wlen wl10_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv10   wl10_n wl10  vdd vss inv wn=4.2 wp=5.04
-xgate11  sel11  wlen wl11_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv11   wl11_n wl11  vdd vss inv wn=4.2 wp=5.04
-xgate12  sel12  wlen wl12_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv12   wl12_n wl12  vdd vss inv wn=4.2 wp=5.04
-xgate13  sel13  wlen wl13_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv13   wl13_n wl13  vdd vss inv wn=4.2 wp=5.04
-xgate14  sel14  wlen wl14_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv14   wl14_n wl14  vdd vss inv wn=4.2 wp=5.04
-xgate15  sel15  wlen wl15_n vdd vss nand2 wn=0.84 wp=1.68
-xdrv15   wl15_n wl15  vdd vss inv wn=4.2 wp=5.04
+xgate0   sel0   wlen wl0_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv0    wl0_n wl0   vdd vss inv wn=5.04 wp=5.04
+xgate1   sel1   wlen wl1_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv1    wl1_n wl1   vdd vss inv wn=5.04 wp=5.04
+xgate2   sel2   wlen wl2_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv2    wl2_n wl2   vdd vss inv wn=5.04 wp=5.04
+xgate3   sel3   wlen wl3_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv3    wl3_n wl3   vdd vss inv wn=5.04 wp=5.04
+xgate4   sel4   wlen wl4_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv4    wl4_n wl4   vdd vss inv wn=5.04 wp=5.04
+xgate5   sel5   wlen wl5_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv5    wl5_n wl5   vdd vss inv wn=5.04 wp=5.04
+xgate6   sel6   wlen wl6_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv6    wl6_n wl6   vdd vss inv wn=5.04 wp=5.04
+xgate7   sel7   wlen wl7_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv7    wl7_n wl7   vdd vss inv wn=5.04 wp=5.04
+xgate8   sel8   wlen wl8_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv8    wl8_n wl8   vdd vss inv wn=5.04 wp=5.04
+xgate9   sel9   wlen wl9_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv9    wl9_n wl9   vdd vss inv wn=5.04 wp=5.04
+xgate10  sel10  wlen wl10_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv10   wl10_n wl10  vdd vss inv wn=5.04 wp=5.04
+xgate11  sel11  wlen wl11_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv11   wl11_n wl11  vdd vss inv wn=5.04 wp=5.04
+xgate12  sel12  wlen wl12_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv12   wl12_n wl12  vdd vss inv wn=5.04 wp=5.04
+xgate13  sel13  wlen wl13_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv13   wl13_n wl13  vdd vss inv wn=5.04 wp=5.04
+xgate14  sel14  wlen wl14_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv14   wl14_n wl14  vdd vss inv wn=5.04 wp=5.04
+xgate15  sel15  wlen wl15_n vdd vss nand2 wn=0.84 wp=2.52
+xdrv15   wl15_n wl15  vdd vss inv wn=5.04 wp=5.04
 
 * -----------------------------------------------------------------------------
 * Dummy wordline driver
@@ -95,8 +95,8 @@ xdrv15   wl15_n wl15  vdd vss inv wn=4.2 wp=5.04
 * The six units' pass gates are the gate area of 12 cells, 3/8 of a
 * wordline's 32, so the row driver and the wordline wire are scaled by 3/8
 * and dwl keeps the wordline's edges. The NAND2 stays at minimum width.
-xgate_dummy rd     wlen dwl_n vdd vss nand2 wn=0.42 wp=0.63
-xdrv_dummy  dwl_n  dwl   vdd vss inv wn=1.575 wp=1.89
+xgate_dummy rd     wlen dwl_n vdd vss nand2 wn=0.42 wp=0.945
+xdrv_dummy  dwl_n  dwl   vdd vss inv wn=1.89 wp=1.89
 cwire_dwl dwl vss 3f
 
 .ends row_decoder
