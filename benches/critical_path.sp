@@ -26,6 +26,7 @@ wrdata dout.txt clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 
 let supply = v(vdd)[0]
 let half = supply / 2
 let sae_cut = supply - 0.4
+let pre_cut = supply - 0.4
 
 * reads of row 15 at the 4th and 7th rising edge, writes at the 2nd and 5th
 meas tran edge_read when v(clk)=$&half rise=4
@@ -36,6 +37,7 @@ meas tran sae_read when v(xsram.xcore.sae)=$&half rise=1 td=19.5n
 meas tran sae_cut_read when v(xsram.xcore.sae)=$&sae_cut rise=1 td=19.5n
 meas tran wl_off_read when v(xsram.xcore.wl15)=$&half fall=1 td=19.5n
 meas tran pre_on_read when v(xsram.pre_n)=$&half fall=1 td=19.5n
+meas tran pre_off_read when v(xsram.pre_n)=$&pre_cut rise=1 td=19.5n
 meas tran bl_read find v(xsram.xcore.xarray.bl15) when v(xsram.xcore.sae)=$&half rise=1 td=19.5n
 meas tran blb_read find v(xsram.xcore.xarray.blb15) when v(xsram.xcore.sae)=$&half rise=1 td=19.5n
 
@@ -45,11 +47,17 @@ meas tran wen_off_write when v(xsram.xcore.wen)=$&half fall=1 td=24.5n
 meas tran pre_on_write when v(xsram.pre_n)=$&half fall=1 td=24.5n
 
 * stage times from the clock edge
+let stage_pre_ns = (pre_off_read - edge_read) * 1e9
 let stage_wlen_ns = (wlen_read - edge_read) * 1e9
 let stage_wl_ns = (wl_read - edge_read) * 1e9
 let stage_sae_ns = (sae_read - edge_read) * 1e9
 let split_mv = abs(bl_read - blb_read) * 1e3
-print stage_wlen_ns stage_wl_ns stage_sae_ns split_mv
+print stage_pre_ns stage_wlen_ns stage_wl_ns stage_sae_ns split_mv
+
+* The precharge devices are off once pre_n passes vdd - 0.4 V, which must
+* come before wlen rises.
+let release_ps = (wlen_read - pre_off_read) * 1e12
+print release_ps
 
 * dummy wordline against the selected wordline, positive when dwl is later
 let skew_ps = (dwl_read - wl_read) * 1e12

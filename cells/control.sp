@@ -79,7 +79,7 @@ xpending  clk rst_n cs_l fin_n pending_n vdd vss nand4 wn=1.68 wp=0.42
 xrows     dwl wlen rows_low vdd vss nor2  wn=0.42 wp=1.68
 xwen_low  wen      wen_low  vdd vss inv   wn=0.42 wp=0.84
 * 32 precharge and 16 equalizer gates
-xpre_drv  rows_low wen_low pending_n pre_n vdd_pre vss nand3 wn=3.36 wp=3.36
+xpre_drv  rows_low wen_low pending_n pre_n vdd_pre vss nand3 wn=3.36 wp=5.04
 
 * The rows wait for pre_n to pass vdd - |vtp|, so the precharge is off
 * whatever the corner. This inverter trips high for that reason.

@@ -54,7 +54,8 @@ xsel15  low3_n high3_n sel15  vdd vss nor2 wn=0.42 wp=1.68
 * -----------------------------------------------------------------------------
 
 * The inverter drives 32 pass gates of 1.0 um length (about 115 fF) and
-* about 8 fF of wire.
+* about 8 fF of wire. The NAND2's PMOS and the inverter's NMOS set how fast
+* the row falls once wlen drops.
 xgate0   sel0   wlen wl0_n vdd vss nand2 wn=0.84 wp=2.52
 xdrv0    wl0_n wl0   vdd vss inv wn=5.04 wp=5.04
 xgate1   sel1   wlen wl1_n vdd vss nand2 wn=0.84 wp=2.52
@@ -93,10 +94,13 @@ xdrv15   wl15_n wl15  vdd vss inv wn=5.04 wp=5.04
 * -----------------------------------------------------------------------------
 
 * The six units' pass gates are the gate area of 12 cells, 3/8 of a
-* wordline's 32, so the row driver and the wordline wire are scaled by 3/8
-* and dwl keeps the wordline's edges. The NAND2 stays at minimum width.
-xgate_dummy rd     wlen dwl_n vdd vss nand2 wn=0.42 wp=0.945
-xdrv_dummy  dwl_n  dwl   vdd vss inv wn=1.89 wp=1.89
+* wordline's 32, and the wire is scaled by 3/8. The driver is larger than
+* that share because an enabled unit's pass gate forms a channel over its
+* grounded source: in mode 01 all six do, 12 cell gates against the 16 of
+* a wordline. Sized at 3/8, dwl sagged behind the wordline in mode 01 and
+* the mode-01 split came to 0.70 of mode 00's.
+xgate_dummy rd     wlen dwl_n vdd vss nand2 wn=0.63 wp=1.26
+xdrv_dummy  dwl_n  dwl   vdd vss inv wn=2.52 wp=3.36
 cwire_dwl dwl vss 3f
 
 .ends row_decoder

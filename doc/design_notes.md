@@ -180,6 +180,28 @@ Attempt 2 is the design. Meeting the row needs a shorter wordline time than the 
 
 In the CI run of commit f016366 the split bench reads at the first edge after reset (section 10), which gives means of 729.9, 802.4, 953.2, 986.1 and 478.3 mV and a ratio of 2.062, and read_energy runs the routed sequencer (section 12), which gives 5.91 pJ with the sequencer at 0.43 pJ in place of 0.18 pJ. Neither change is an attempt on its row.
 
+The fourth design (section 14) ends the read at detect. Its attempts on the split ratio and on the dummy bitline's level at detect (at least 0.45 of vdd at every corner) are listed below, each with the cause it aimed at. The figures come from split, nominal, unless a row says 40 samples, and the level is the dummy bitline over vdd when detect reaches 50%.
+
+| Attempt | Change | Aimed at | Splits tt, ss, ff, sf, fs (mV) | Level tt, ss, ff, sf, fs | Ratio |
+|---------|--------|----------|--------------------------------|--------------------------|-------|
+| 6 | One footed LVT detector, 5.04/0.35 over 0.42/0.15 um, ending wlen and the enables | Wordline and dummy bitline after detect (E1, E3) | 356, 405, 450, 435, 255 | 0.33, 0.27, 0.32, 0.25, 0.42 | 1.76 |
+| 7 | Two detectors, detect and stop, each 2.52/0.35 over 0.42/0.15 um | Load on detect | 297, 337, 368, 344, 217 | 0.36, 0.29, 0.34, 0.27, 0.46 | 1.70 |
+| 8 | detect 3.78 um and stop 5.04 um PMOS | PMOS delay at sf | 299, 334, 371, 339, 220 | 0.41, 0.34, 0.40, 0.31, 0.54 | 1.69 |
+| 9 | Both 10.08/0.35 over 0.84/0.15 um | PMOS delay at sf | 334, 363, 418, 373, 242 | 0.52, 0.43, 0.52, 0.39, 0.67 | 1.73 |
+| 10 | Both 8.4/0.35 over 0.84/0.15 um, faster wordline fall (the design) | Wordline after sae | 316, 346, 395, 344, 234 (40 samples) | 0.50, 0.41, 0.49, 0.37, 0.64 (40 samples) | 1.69 |
+
+Other detector forms were run on a scratch deck that is not in the repository: the replica column alone, its dummy wordline driven by the waveform that the split bench recorded at each corner, and detect and stop loaded as in the macro. It gave the split bench's levels within 0.015 for the detector of attempt 8. The forms are listed below.
+
+| Form | Aimed at | Level tt, ss, ff, sf, fs |
+|------|----------|--------------------------|
+| Dynamic, LVT PMOS 10.08/0.35 um charging a node cleared before the read, no NMOS | NMOS share of the trip point | 0.57, 0.45, 0.57, 0.41, 0.78 |
+| NMOS-heavy, LVT 2.52/0.15 um under LVT 1.0/0.35 um | PMOS threshold shifts | 0.28, 0.23, 0.28, 0.23, 0.32 |
+| Common-gate NMOS 1.0/0.15 um (gate at vdd, source on dbl) into a PMOS-heavy inverter | PMOS delay at sf | 0.33, 0.27, 0.33, 0.27, 0.33 |
+| Standard-threshold PMOS 5.04/0.15 um over LVT 0.42/0.15 um | PMOS delay at sf | 0.37, 0.26, 0.36, 0.25, 0.48 |
+| LVT PMOS 20.16/0.35 um over 1.68/0.15 um | PMOS delay at sf | 0.57, 0.49, 0.56, 0.45, no detect edge at fs |
+
+Every form that rises through a PMOS keeps sf about 0.25 of vdd below fs, and the NMOS forms trip in the dummy bitline's slow tail or follow it down. The level row stays in signoff/pending at 0.37 of vdd at sf. Attempt 10 meets the split ratio at 1.69 (split, 40 samples at each corner, schematic replica column).
+
 ## 8 Sense amplifier for the longer window
 
 **Minimum isolation devices decided wrongly.**
@@ -297,3 +319,32 @@ Fix: the capacitances and the unit current come from their own block runs. A tra
 Symptom: with the measured C_DBL (62.4 fF from vdd to V_M at tt) and the mean current of two units (186.6 uA), the charge equation gave T = 0.369 ns against 0.475 ns measured from dwl's 50% point (a probe of the two block decks at tt, before the model took the rise).
 Cause: the DBD pass gates, 1.0 um long, conduct little until dwl is well above their threshold, and dwl takes 0.15 ns from 50% to 90% at tt; dbl had fallen only 50 mV when dwl reached 90%.
 Fix: the model lets the units' current grow in proportion from dwl's 50% point to full current at its 90% point, which adds half the rise to T, and treats the selected wordline and the cell current the same way. T is then 6% short at tt and 1 to 15% short over the corners (fs the most), and the access time agrees within 0.04 to 3.67% (model bench at each corner, signoff sim on commit f016366).
+
+## 14 Read ended at detect
+
+The fourth design ends a read at detect. Two matched detectors read the dummy bitline: detect fires sae through the OAI21 and its driver, and stop drops wlen through one NOR2 and removes the units' enables through the enable NORs, so the wordline falls soon after sae and the dummy bitline stops near the detectors' threshold. Both detectors stand on one foot device gated by done_n. The dummy wordline driver and its wire are scaled to the units' share of a wordline (3/8), with the 20 dummy gate loads removed, and the clock releases the precharge through two stages (pending_n and the pre_n NAND3). Figures named "split, nominal" come from `signoff sim signoff/sram16x16.toml split --samples 0` at the five corners with the extracted column and the replica column as a schematic.
+
+**Clock edge found at the start of the run.**
+Symptom: at ss the split bench printed wl_ns and sae_ns about 5 ns long, while T and the split were right.
+Cause: the run starts from uic with clk near vdd/2, so the edge measure took its first crossing at 0.5 ps.
+Fix: every measure in the split bench starts after 4.5 ns, after reset and before the read's edge.
+
+**Dummy bitline below ground at sf.**
+Symptom: with detectors of 2.52/0.35 um LVT PMOS the dummy bitline fell to -0.137 V at sf (split, nominal).
+Cause: stop rose 172 ps after the dummy bitline crossed vdd/2, since the low-threshold PMOS is slow at -40 C and carries the wlen driver and the three enable gates. The units pulled the dummy bitline near ground before the enables fell, and dwl's fall coupled it below.
+Fix: both detectors were made 8.4/0.35 um over 0.84/0.15 um, and the dummy bitline's lowest point is 0.40 V at sf and 0.58 V at tt (split, 40 samples).
+
+**Wordline up 190 ps after sae.**
+Symptom: the wordline fell below 10% of vdd 189 ps after sae's 50% point at tt (split, nominal, stop PMOS 6.3 um).
+Cause: from stop the fall runs through the wlen NOR2 (65 ps), the row gate's PMOS (77 ps) and the row inverter's NMOS (108 ps to 10%), 250 ps in all against 117 ps from detect to sae.
+Fix: the wlen NOR2's NMOS went from 5.04 to 7.56 um, the row gates' PMOS from 1.68 to 2.52 um, the row inverters' NMOS from 4.2 to 5.04 um, and stop was matched to detect. The dummy row follows at 3/8. The wordline is now below 10% 130 ps after sae at tt, with a largest sample of 136 ps (split, 40 samples).
+
+**Wordline late at ss.**
+Symptom: the wordline rose 1.46 ns after the clock edge at ss with the two-stage precharge release, no earlier than before it (split, 40 samples).
+Cause: pre_n rose with a 430 ps edge from the NAND3's 3.36 um PMOS, and wlen rises through the NOR2's series PMOS.
+Fix: the pre_n NAND3's PMOS went to 5.04 um, which brought the wordline to 1.36 ns and the access time to 2.37 ns at ss (critical_path at the five corners, nominal). wlen still rises 250 to 600 ps after pre_n has passed vdd - 0.4 V, because the wordline waits for pre_high.
+
+**Detector level below 0.45 of vdd at ss and sf.**
+Symptom: the dummy bitline stood at 0.41 of vdd at ss and 0.37 at sf when detect reached 50%, against at least 0.45 (split, 40 samples).
+Cause: the detector's output rises through its PMOS, and the kit's sf corner has slow PMOS at -40 C while the units, all NMOS, are fast there. The dummy bitline falls at about 9 mV/ps at sf while detect takes 60 to 90 ps to follow. The PMOS's threshold also adds its process and temperature shifts at sf (slow, cold) and fs (fast, hot), so raising the level at sf raises it twice as much at fs.
+Fix: none that holds. The attempts are in section 7, and the row stays in signoff/pending with its figure. The split ratio, which the level serves, is met.
