@@ -706,66 +706,27 @@ proc column {} {
 set dbd_pass_l  1.0
 set dbd_pass_w  0.84
 set dbd_stack_w 0.42
-set cap_w       2.0
-set cap_l       1.0
 set p1_w        0.84
-# detector stages from dbl, each named by its output: wp wn lp ln lvt
-set inverters   {detect   {2.52 0.84 0.35 0.15 1}
-                 detect_n {0.84 0.84 0.15 0.15 0}}
+set det_p_w     8.4
+set det_p_l     0.35
+set det_n_w     0.84
+set det_n_l     0.15
+set foot_w      0.84
+set foot_l      0.15
 set finger_w    2.8
 
-# Inverter in the replica's gate band, each device split into fingers of at
-# most finger_w. Every gate runs to one poly bar at y_in, contacted on the
-# left, and every drain to an li bar on top of it. Returns the input x, the
-# last drain x, the first nmos drain x and the right edge.
-proc inverter {x wp wn lp ln lvt} {
-    global band finger_w
-    dict with band {}
-    set drains {}
-    set gates {}
-    set right $x
-    foreach kind {p n} w [list $wp $wn] l [list $lp $ln] {
-        set nf [expr {int(ceil($w/$finger_w - 1e-6))}]
-        set wf [expr {$w/$nf}]
-        set items c
-        for {set i 0} {$i < $nf} {incr i} { lappend items $l c }
-        if {$kind eq "p"} {
-            set yc [expr {$p_top - $wf/2}]
-            set rail $y_vdd
-            set gate_y [list [expr {$y_in - 0.075}] [expr {$p_top - $wf}]]
-        } else {
-            set yc [expr {$n_top - $wf/2}]
-            set rail $y_vss
-            set gate_y [list $n_top [expr {$y_in + 0.075}]]
-        }
-        set centres [row $kind $x $yc $wf $items]
-        set right [expr {max($right, [lindex $centres end] + 0.145)}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set xs [lindex $centres [expr {2*$k}]]
-            if {$k % 2} {
-                rect li [expr {$xs - 0.085}] [expr {$y_in - 0.085}] [expr {$xs + 0.085}] $yc
-                lappend drains $xs
-                if {$kind eq "n" && $k == 1} { set first $xs }
-            } else {
-                rect li [expr {$xs - 0.085}] $rail [expr {$xs + 0.085}] $yc
-                mcon $xs $rail
-            }
-            if {$k == $nf} break
-            set xg [lindex $centres [expr {2*$k + 1}]]
-            rect poly [expr {$xg - $l/2}] [lindex $gate_y 0] [expr {$xg + $l/2}] [lindex $gate_y 1]
-            lappend gates [expr {$xg + $l/2}]
-            if {$lvt} {
-                set top [expr {$kind eq "p" ? $p_top : $n_top}]
-                rect ${kind}fetlvt [expr {$xg - $l/2}] [expr {$top - $wf}] [expr {$xg + $l/2}] $top
-            }
-        }
+# m2 tracks beside the detectors
+set track {dbl 0.35 vss 0.75 vdd 1.15 rd 1.55 done 1.95}
+
+# Tap strip along x with its li and its metal1 rail
+proc tap_row {kind x1 x2 y} {
+    rect ${kind}sd $x1 [expr {$y - 0.125}] $x2 [expr {$y + 0.125}]
+    for {set x [expr {$x1 + 0.21}]} {$x <= $x2 - 0.21} {set x [expr {$x + 0.48}]} {
+        square ${kind}sc $x $y 0.085
+        mcon $x $y
     }
-    set in [expr {$x + 0.245}]
-    pcon $in $y_in
-    rect poly $in [expr {$y_in - 0.075}] [tcl::mathfunc::max {*}$gates] [expr {$y_in + 0.075}]
-    set last [tcl::mathfunc::max {*}$drains]
-    rect li [expr {[tcl::mathfunc::min {*}$drains] - 0.085}] [expr {$y_in - 0.085}] [expr {$last + 0.085}] [expr {$y_in + 0.085}]
-    return [list $in $last $first $right]
+    rect li [expr {$x1 + 0.045}] [expr {$y - 0.085}] [expr {$x2 - 0.045}] [expr {$y + 0.085}]
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
 
 # One dummy bitline driver: pass gate and a two-finger pull-down in one
@@ -821,8 +782,103 @@ proc dbd_unit {} {
     save dbd
 }
 
+# One footed detector with half of the shared foot, so that detect and stop
+# are the same cell placed twice in one orientation. y = 0 is the vdd rail
+# with its well tap and x = 0 the left end of the PMOS strip. The foot and
+# its LVT neighbour share one contact, which is kept 0.45 long because the
+# LVT implant must stay that far from the foot's gate. The foot joins the
+# other detector's in metal2 at x_foot, drawn over the whole cell height.
+proc detector {} {
+    global det_p_w det_p_l det_n_w det_n_l foot_w foot_l finger_w det
+    load detector -force
+
+    # rows
+    set nf     [expr {int(ceil($det_p_w/$finger_w - 1e-6))}]
+    set wp     [expr {$det_p_w/$nf}]
+    set wf     [expr {$foot_w/2}]
+    set p_top  -0.425
+    set p_bot  [expr {$p_top - $wp}]
+    set y_in   [expr {$p_bot - 0.4}]
+    set n_top  [expr {$y_in - 0.45}]
+    set n_bot  [expr {$n_top - max($det_n_w, $wf)}]
+    set y_foot [expr {$n_top - 0.2}]
+    set y_dn   [expr {$n_top - $wf - 0.18}]
+    set y_vss  [expr {$n_bot - 0.425}]
+
+    # LVT PMOS fingers, sources up to the rail, drains down to the output bar
+    set items c
+    for {set i 0} {$i < $nf} {incr i} { lappend items $det_p_l c }
+    set yc [expr {$p_top - $wp/2}]
+    set x [row p 0 $yc $wp $items]
+    set drains {}
+    set gate_end 0
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [lindex $x [expr {2*$k}]]
+        if {$k % 2} {
+            rect li [expr {$xs - 0.085}] [expr {$y_in - 0.085}] [expr {$xs + 0.085}] $yc
+            lappend drains $xs
+        } else {
+            rect li [expr {$xs - 0.085}] $yc [expr {$xs + 0.085}] 0
+        }
+        if {$k == $nf} break
+        set xg [lindex $x [expr {2*$k + 1}]]
+        set left  [expr {$xg - $det_p_l/2}]
+        set right [expr {$xg + $det_p_l/2}]
+        rect poly $left $y_in $right $p_bot
+        rect pfetlvt $left $p_bot $right $p_top
+        set gate_end $right
+    }
+    set x_end [expr {[lindex $x end] + 0.145}]
+    set x_out [lindex $drains end]
+    rect li [expr {[lindex $drains 0] - 0.085}] [expr {$y_in - 0.085}] [expr {$x_out + 0.085}] [expr {$y_in + 0.085}]
+
+    # LVT NMOS under the last drain, and half the foot on its left
+    set x_l [expr {$x_out + 0.145 - 0.74 - $det_n_l}]
+    set x_f [expr {$x_l - 0.39 - $foot_l}]
+    set x [row n $x_l [expr {$n_top - $det_n_w/2}] $det_n_w [list c0.45 $det_n_l c]]
+    set x_shared [lindex $x 0]
+    set xg [lindex $x 1]
+    rect poly [expr {$xg - $det_n_l/2}] $n_top [expr {$xg + $det_n_l/2}] $y_in
+    rect nfetlvt [expr {$xg - $det_n_l/2}] [expr {$n_top - $det_n_w}] [expr {$xg + $det_n_l/2}] $n_top
+    rect li [expr {$x_out - 0.085}] [expr {$n_top - $det_n_w/2}] [expr {$x_out + 0.085}] $y_in
+    set x [row n $x_f [expr {$n_top - $wf/2}] $wf [list c $foot_l -0.55]]
+    set x_vss [lindex $x 0]
+    set xg [lindex $x 1]
+    rect li [expr {$x_vss - 0.085}] $y_vss [expr {$x_vss + 0.085}] [expr {$n_top - $wf/2}]
+
+    # dbl on a poly bar under the strips, contacted at the left
+    rect poly 0.145 [expr {$y_in - 0.075}] [expr {max($gate_end, $xg + $det_n_l/2)}] [expr {$y_in + 0.075}]
+    pcon 0.145 $y_in h
+    mcon 0.145 $y_in
+
+    # done_n on the foot gate, bent out to a contact left of the vss column
+    set x_dn [expr {$x_vss - 0.475}]
+    rect poly [expr {$xg - $foot_l/2}] [expr {$y_dn - 0.075}] [expr {$xg + $foot_l/2}] [expr {$n_top - $wf}]
+    rect poly $x_dn [expr {$y_dn - 0.075}] [expr {$xg + $foot_l/2}] [expr {$y_dn + 0.075}]
+    pcon $x_dn $y_dn
+    mcon $x_dn $y_dn
+
+    # output contact, foot strap and rails
+    set x_pin [expr {([lindex $drains 0] + $x_out)/2}]
+    mcon $x_pin $y_in
+    rect m1 [expr {$x_pin - 0.2}] [expr {$y_in - 0.115}] [expr {$x_pin + 0.2}] [expr {$y_in + 0.115}]
+    set x_foot [expr {$x_end + 0.35}]
+    mcon $x_shared $y_foot
+    rect m1 $x_shared [expr {$y_foot - 0.115}] $x_foot [expr {$y_foot + 0.115}]
+    via $x_foot $y_foot
+    set h [expr {0.6 - $y_vss}]
+    rect m2 [expr {$x_foot - 0.13}] [expr {0.3 - $h}] [expr {$x_foot + 0.13}] 0.3
+    set x2 [expr {$x_end + 0.15}]
+    tap_row n -0.15 $x2 0
+    tap_row p -0.15 $x2 $y_vss
+    rect nwell -0.33 [expr {$p_bot - 0.18}] [expr {$x2 + 0.18}] 0.305
+
+    set det [list h $h x2 $x2 y_in $y_in y_dn $y_dn y_vss $y_vss x_dn $x_dn x_pin $x_pin]
+    save detector
+}
+
 proc replica_column {} {
-    global cell_h wl_y band inverters finger_w cap_w cap_l p1_w dbd_pass_w dbd_x
+    global cell_h wl_y p1_w dbd_pass_w dbd_x det track
     load replica_column -force
     set wordlines [cell_array]
 
@@ -834,76 +890,69 @@ proc replica_column {} {
         via 1.55 [expr {$y0 - $wl_y + $cell_h}]
     }
 
-    # P1 and rd_pre_n
+    # P1 with its own well tap, and rd_pre_n
     dict with dbd_x {}
+    set vdd_unit $vdd
+    set rd_unit $rd
+    dict with track {}
+    set half [expr {$p1_w/2}]
     row p 0.205 -0.6 $p1_w {c 0.15 c}
     mcon 0.35 -0.6 v
     via 0.35 -0.6
-    rect li 0.705 -0.685 1.235 -0.515
-    mcon 1.15 -0.6 v
-    via 1.15 -0.6
-    rect poly 0.495 -1.34 0.645 -1.0
+    rect nsd 1.205 [expr {-0.6 - $half}] 1.455 [expr {-0.6 + $half}]
+    set n  [expr {int(($p1_w - 0.41)/0.34 + 1e-6) + 1}]
+    set y1 [expr {-0.6 - 0.17*($n - 1)}]
+    for {set i 0} {$i < $n} {incr i} {
+        square nsc 1.33 [expr {$y1 + 0.34*$i}] 0.085
+    }
+    rect li 1.245 [expr {$y1 - 0.165}] 1.415 [expr {-1.2 - $y1 + 0.165}]
+    rect li 0.705 -0.685 1.415 -0.515
+    mcon $vdd -0.6 v
+    via $vdd -0.6
+    rect nwell 0.025 [expr {-0.78 - $half}] 1.635 0
+    rect poly 0.495 -1.34 0.645 [expr {-0.6 - $half}]
     pcon 0.57 -1.34
     mcon 0.57 -1.34
     rect m1 0.57 -1.455 $rd -1.225
     via $rd -1.34
-    pin rd_pre_n m1 2.0 -1.34
+    pin rd_pre_n m1 1.0 -1.34
 
-    # detector chain
-    set pmax 0
-    set nmax 0
-    foreach {name size} $inverters {
-        foreach {wp wn} $size break
-        set pmax [expr {max($pmax, $wp/ceil($wp/$finger_w - 1e-6))}]
-        set nmax [expr {max($nmax, $wn/ceil($wn/$finger_w - 1e-6))}]
+    # Detectors, one above the other in one orientation, each between a
+    # substrate tap row above and a well tap row below, so both see the
+    # same neighbours. Rails and inputs come in from the tracks on the left.
+    set band_x  2.1
+    set y_lead  -2.2
+    set top     [expr {$y_lead - 0.6}]
+    set x1      [expr {$band_x - 0.15}]
+    set x2      [expr {$band_x + [dict get $det x2]}]
+    set y_trail [expr {$top - 2*[dict get $det h]}]
+    tap_row p $x1 $x2 $y_lead
+    rect m1 $vss [expr {$y_lead - 0.115}] $x1 [expr {$y_lead + 0.115}]
+    via $vss $y_lead
+    foreach k {0 1} name {detect stop} {
+        set y [expr {$top - $k*[dict get $det h]}]
+        getcell detector child 0 0 parent [format %.3fum $band_x] [format %.3fum $y]
+        foreach {x yl xe} [list $vdd 0 $x1 \
+                                $vss [dict get $det y_vss] $x1 \
+                                $dbl [dict get $det y_in] [expr {$band_x + 0.145}] \
+                                $done [dict get $det y_dn] [expr {$band_x + [dict get $det x_dn]}]] {
+            rect m1 $x [expr {$y + $yl - 0.115}] $xe [expr {$y + $yl + 0.115}]
+            via $x [expr {$y + $yl}]
+        }
+        pin $name m1 [expr {$band_x + [dict get $det x_pin]}] [expr {$y + [dict get $det y_in]}]
     }
-    set y_in [expr {-2.5 - $pmax}]
-    set band [list y_vdd -1.85 p_top -2.1 y_in $y_in n_top [expr {$y_in - 0.4}] y_vss [expr {$y_in - 0.66 - $nmax}]]
-    dict with band {}
-    set x 0.205
-    foreach {name size} $inverters {
-        foreach {wp wn lp ln lvt} $size break
-        set io($name) [inverter $x $wp $wn $lp $ln $lvt]
-        set x_end [lindex $io($name) 3]
-        set x [expr {$x_end + ($lvt ? 0.6 : 0.27)}]
-    }
+    tap_row n $x1 $x2 $y_trail
+    rect nwell [expr {$x1 - 0.18}] [expr {$y_trail - 0.535}] [expr {$x2 + 0.18}] [expr {$y_trail + 0.305}]
+    rect m1 $vdd [expr {$y_trail - 0.115}] $x1 [expr {$y_trail + 0.115}]
+    via $vdd $y_trail
+    rect m2 [expr {$done - 0.13}] [expr {$y_trail + 0.3}] [expr {$done + 0.13}] [expr {$top + 0.3}]
+    pin done_n m2 $done [expr {$top + 0.1}]
 
-    # rails, links from dbl through the chain, and the outputs
-    rect m1 0.205 [expr {$y_vdd - 0.115}] [expr {max($x + 0.125, $vdd)}] [expr {$y_vdd + 0.115}]
-    via 1.15 $y_vdd
-    rect m1 0.205 [expr {$y_vss - 0.115}] $x_end [expr {$y_vss + 0.115}]
-    via 0.75 $y_vss
-    set names [dict keys $inverters]
-    foreach from [lrange $names 0 end-1] to [lrange $names 1 end] {
-        set x1 [lindex $io($from) 1]
-        set x2 [lindex $io($to) 0]
-        rect li [expr {$x1 - 0.085}] [expr {$y_in - 0.085}] [expr {$x2 + 0.085}] [expr {$y_in + 0.085}]
-    }
-    mcon [lindex $io([lindex $names 0]) 0] $y_in
-    via 0.35 $y_in
-    foreach name {detect detect_n} {
-        set xo [lindex $io($name) 2]
-        set yo [expr {$y_in - 0.47}]
-        mcon $xo $yo
-        rect m1 [expr {$xo - 0.145}] [expr {$yo - 0.145}] [expr {$xo + 0.145}] [expr {$yo + 0.145}]
-        pin $name m1 $xo $yo
-    }
-
-    # nwell over P1 and the band, tapped at the band's end
-    rect nwell 0.025 [expr {$p_top - $pmax - 0.18}] [expr {$x + 0.43}] 0
-    rect nsd $x [expr {$p_top - $pmax}] [expr {$x + 0.25}] $p_top
-    set n  [expr {int(($pmax - 0.41)/0.34 + 1e-6) + 1}]
-    set y1 [expr {$p_top - $pmax/2 - 0.17*($n - 1)}]
-    for {set i 0} {$i < $n} {incr i} {
-        square nsc [expr {$x + 0.125}] [expr {$y1 + 0.34*$i}] 0.085
-    }
-    rect li [expr {$x + 0.04}] [expr {$y1 - 0.165}] [expr {$x + 0.21}] $y_vdd
-    mcon [expr {$x + 0.125}] $y_vdd
-
-    # driver units, all in one orientation
+    # Driver units, all in one orientation. Their nwell column keeps the
+    # full well spacing from the last tap row's well.
     set units {}
     for {set k 0} {$k < 6} {incr k} {
-        set y [expr {$y_vss - 1.18 - 1.72*$k}]
+        set y [expr {$y_trail - 2.67 - 1.72*$k}]
         getcell dbd child 0 0 parent 0 [format %.3fum $y]
         lappend units $y
     }
@@ -919,58 +968,43 @@ proc replica_column {} {
         rect m2 [expr {$xt - 0.13}] $y_last [expr {$xt + 0.13}] $y_first
         pin $name m2 $xt [expr {$y_first - 0.3}]
     }
-    rect m2 [expr {$rd - 0.13}] $y_last [expr {$rd + 0.13}] -1.34
+
+    # rd_pre_n steps across to the units' track above the first unit
+    set y_jog [expr {$y_trail - 0.9}]
+    rect m1 $rd [expr {$y_jog - 0.115}] $rd_unit [expr {$y_jog + 0.115}]
+    via $rd $y_jog
+    via $rd_unit $y_jog
+    rect m2 [expr {$rd_unit - 0.13}] $y_last [expr {$rd_unit + 0.13}] $y_jog
 
     # vdd for the charge stacks, and the tap of their nwell column
     set ytap [expr {[lindex $units end] - 1.4}]
     rect nwell $nwell [expr {$ytap - 0.4}] $edge [lindex $units end]
-    rect nsd [expr {$vdd - 0.125}] [expr {$ytap - 0.205}] [expr {$vdd + 0.125}] [expr {$ytap + 0.205}]
-    dcon nsc $vdd $ytap
-    mcon $vdd $ytap v
+    rect nsd [expr {$vdd_unit - 0.125}] [expr {$ytap - 0.205}] [expr {$vdd_unit + 0.125}] [expr {$ytap + 0.205}]
+    dcon nsc $vdd_unit $ytap
+    mcon $vdd_unit $ytap v
+    via $vdd_unit $ytap
+    rect m2 [expr {$vdd_unit - 0.13}] $ytap [expr {$vdd_unit + 0.13}] $y_first
+    rect m1 $vdd [expr {$ytap - 0.115}] $vdd_unit [expr {$ytap + 0.115}]
     via $vdd $ytap
-    rect m2 [expr {$vdd - 0.13}] $ytap [expr {$vdd + 0.13}] $y_vdd
-    via $vdd $y_vdd
-
-    # Delay capacitor, in two fingers under one gate bar once it is wide. A
-    # long one would reach the charge stacks' nwell, so it then moves below.
-    set nf  [expr {$cap_w >= 0.84 ? 2 : 1}]
-    set top [expr {[lindex $units end] - 1.25}]
-    if {0.205 + 0.29*($nf + 1) + $nf*$cap_l + 0.34 > $nwell} {
-        set top [expr {$ytap - 0.74}]
-    }
-    set wc  [expr {$cap_w/$nf}]
-    set yc  [expr {$top - $wc/2}]
-    set items [list c $cap_l c]
-    if {$nf == 2} { lappend items $cap_l c }
-    set x [row n 0.205 $yc $wc $items]
-    set gy [expr {$top + 0.275}]
-    rect poly 0.495 [expr {$top + 0.075}] [expr {[lindex $x end-1] + $cap_l/2}] [expr {$gy + 0.135}]
-    pcon 0.6 $gy h
-    mcon 0.6 $gy
-    via 0.35 $gy
-    foreach {xc -} $x {
-        mcon $xc $yc
-    }
-    rect m1 0.35 [expr {$yc - 0.115}] [lindex $x end] [expr {$yc + 0.115}]
-    via 0.75 $yc
 
     # substrate tap
-    set yt [expr {$yc - $wc/2 - 0.395}]
+    set yt [expr {$ytap - 0.7}]
     rect psd 0.14 [expr {$yt - 0.125}] 3.0 [expr {$yt + 0.125}]
     foreach x {0.35 0.95 1.55 2.15 2.75} {
         square psc $x $yt 0.085
     }
     rect li 0.185 [expr {$yt - 0.085}] 2.915 [expr {$yt + 0.085}]
-    mcon 0.75 $yt
-    via 0.75 $yt
+    mcon $vss $yt
+    via $vss $yt
 
-    # tracks below the array
-    rect m2 0.22 $gy 0.48 0
-    rect m2 0.62 $yt 0.88 0
-    rect m2 1.02 $y_vdd 1.28 0
+    # tracks beside the detectors and on to the units
+    rect m2 [expr {$dbl - 0.13}] [lindex $units end] [expr {$dbl + 0.13}] 0
+    rect m2 [expr {$vss - 0.13}] $yt [expr {$vss + 0.13}] 0
+    rect m2 [expr {$vdd - 0.13}] $ytap [expr {$vdd + 0.13}] 0
+    rect m2 [expr {$rd - 0.13}] $y_jog [expr {$rd + 0.13}] -1.34
 
-    pin vdd m2 1.15 -1.0
-    pin vss m2 0.75 -1.0
+    pin vdd m2 $vdd -1.0
+    pin vss m2 $vss -1.0
     save replica_column
     gds write replica_column.gds
 }
@@ -982,6 +1016,7 @@ proc replica_column {} {
 bitcell
 strap
 dbd_unit
+detector
 column
 replica_column
 quit -noprompt
