@@ -152,14 +152,20 @@ flow: | $(VENV)/bin/python
 
 # The datasheet is written from the last signoff run in build/signoff, and
 # the run is made first when there is none. make margin's report goes in
-# when build/margin.txt is there.
-SIGNOFF_OUT := $(BUILD)/signoff
-RUN_NAME    ?= signoff run of commit $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo " with changes")
-MARGIN_RUN  ?= make margin on commit $(shell git rev-parse --short HEAD 2>/dev/null)
+# when build/margin.txt is there. The plot of one read comes from a split run
+# made here each time, so its waveforms stay in the build folder.
+SIGNOFF_OUT   := $(BUILD)/signoff
+READ_WAVE_OUT := $(BUILD)/read-wave
+COMMIT        := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo " with changes")
+RUN_NAME      ?= signoff run of commit $(COMMIT)
+MARGIN_RUN    ?= make margin on commit $(shell git rev-parse --short HEAD 2>/dev/null)
+READ_WAVE_RUN ?= split bench at tt with no mismatch on commit $(COMMIT)
 
-datasheet: | $(VENV)/bin/python
+datasheet: build | $(VENV)/bin/python
 	test -f $(SIGNOFF_OUT)/sram16x16/spec/values.csv && test -f $(SIGNOFF_OUT)/sram16x16_core/spec/values.csv \
 	    || $(MAKE) test
+	signoff sim $(CONFIG) split --corner tt --samples 0 --out $(READ_WAVE_OUT)
 	$(PYTHON) scripts/datasheet.py --macro $(SIGNOFF_OUT)/sram16x16 --core $(SIGNOFF_OUT)/sram16x16_core \
 	    --run-name "$(RUN_NAME)" --out doc/datasheet.md \
+	    --read-wave $(READ_WAVE_OUT)/spec/split/tt/read_wave.txt --read-wave-run "$(READ_WAVE_RUN)" \
 	    $(if $(wildcard $(BUILD)/margin.txt),--margin $(BUILD)/margin.txt --margin-run "$(MARGIN_RUN)")

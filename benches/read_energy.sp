@@ -29,8 +29,9 @@ xsram clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
 + sram16x16_energy
 
 .control
-save clk vdd_control vsequencer#branch vcontrol#branch vsae#branch vpre#branch
-+ vreplica#branch vdecoder#branch vbitline#branch vsense#branch
+save clk vdd_control xsram.xcore.sae vsequencer#branch vcontrol#branch
++ vsae#branch vpre#branch vreplica#branch vdecoder#branch vbitline#branch
++ vsense#branch
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 + dout12 dout13 dout14 dout15
 tran 50p 32n 0 50p uic
@@ -84,8 +85,25 @@ let energy_decoder_pj   = -charge_decoder   * supply * 1e12
 let energy_bitlines_pj  = -charge_bitlines  * supply * 1e12
 let energy_sense_pj     = -charge_sense     * supply * 1e12
 
+* -----------------------------------------------------------------------------
+* Bitline charge before and after sae falls
+* -----------------------------------------------------------------------------
+
+* The sense amplifiers' isolation devices reopen when sae falls, and their
+* latch nodes are then restored through the bitlines.
+meas tran sae_fall when v(xsram.xcore.sae)=$&half fall=1 from=$&start to=$&stop
+meas tran charge_bitlines_before integ vbitline#branch from=$&start to=$&sae_fall
+
+* ngspice's integ picks Simpson or trapezoid rules by the step pattern, so two
+* integrals split at sae_fall miss the whole by about 0.1%. The part after
+* sae falls is taken as the remainder, so the two parts add up exactly.
+let energy_bitlines_before_pj = -charge_bitlines_before * supply * 1e12
+let energy_bitlines_after_pj  = energy_bitlines_pj - energy_bitlines_before_pj
+let sae_fall_ns = (sae_fall - start) * 1e9
+
 print energy_a_pj energy_b_pj energy_pj
 print energy_sequencer_pj energy_control_pj energy_sae_pj energy_pre_n_pj
 print energy_replica_pj energy_decoder_pj energy_bitlines_pj energy_sense_pj
+print energy_bitlines_before_pj energy_bitlines_after_pj sae_fall_ns
 .endc
 .end

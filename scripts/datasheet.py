@@ -8,6 +8,7 @@ import csv
 import math
 import os
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -21,6 +22,23 @@ CORNER_TEXT = {
 }
 SIGMAS = 4.5
 STATUS = re.compile(r"^(met|missed|measured|not measured)\b")
+
+# read_wave.txt of the split bench
+WAVE_COLUMNS = ("time", "clk", "xsram.xcore.wl15", "xsram.xcore.dwl", "xsram.xcore.xreplica.dbl",
+                "xsram.xcore.xarray.bl15", "xsram.xcore.xarray.blb15", "xsram.xcore.detect",
+                "xsram.xcore.sae", "dout15")
+WAVE_TRACES = (
+    ("xsram.xcore.wl15", "wl15"),
+    ("xsram.xcore.dwl", "dwl"),
+    ("xsram.xcore.xreplica.dbl", "dbl"),
+    ("xsram.xcore.xarray.bl15", "bl15"),
+    ("xsram.xcore.xarray.blb15", "blb15"),
+    ("xsram.xcore.detect", "detect"),
+    ("xsram.xcore.sae", "sae"),
+    ("dout15", "dout15"),
+)
+READ_AFTER = 4.5e-9
+WINDOW = (-0.2e-9, 2.5e-9)
 
 
 class DatasheetError(RuntimeError):
@@ -122,6 +140,80 @@ def read_margin(path):
     return text.split("Nominal runs")[0].strip()
 
 
+def read_wave(path):
+    """Columns of the split bench's read_wave.txt by name, times in seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no waveform file {path}")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise DatasheetError(f"{path} is empty")
+
+    # wrdata keeps the v() of a node that the deck names as v(name)
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
+    if any(re.fullmatch(r"[-+.\deE]+", name) for name in names):
+        raise DatasheetError(f"{path} has no header line of names")
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"{path} names a column twice")
+    missing = [name for name in WAVE_COLUMNS if name not in names]
+    if missing:
+        raise DatasheetError(f"{path} has no column {', '.join(missing)}")
+
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise DatasheetError(f"{path}: line {number} has {len(fields)} values, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DatasheetError(f"{path}: line {number} is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise DatasheetError(f"{path} holds no waveform")
+    times = columns["time"]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise DatasheetError(f"{path}: time does not increase")
+    return {name: columns[name] for name in WAVE_COLUMNS}
+
+
+def clock_edge(wave, after=READ_AFTER):
+    """First rising 50% crossing of clk after the given time."""
+    times, clock = wave["time"], wave["clk"]
+    if max(clock) <= min(clock):
+        raise DatasheetError("clk does not move")
+
+    # the settled levels, since the edges ring past the rails
+    middle = (min(clock) + max(clock)) / 2
+    low = statistics.median(value for value in clock if value < middle)
+    high = statistics.median(value for value in clock if value >= middle)
+    half = (low + high) / 2
+    for index in range(len(times) - 1):
+        low, high = clock[index], clock[index + 1]
+        if times[index + 1] > after and low < half <= high:
+            edge = times[index] + (half - low) / (high - low) * (times[index + 1] - times[index])
+            if edge > after:
+                return edge
+    raise DatasheetError(f"clk has no rising edge after {after * 1e9:.1f} ns")
+
+
+def read_window(wave):
+    """Times in ns from the read's clock edge and the traces, over the plot window."""
+    edge = clock_edge(wave)
+    start, stop = edge + WINDOW[0], edge + WINDOW[1]
+    times = wave["time"]
+    if times[0] > start or times[-1] < stop:
+        raise DatasheetError(f"the waveforms do not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    keep = [index for index, time in enumerate(times) if start <= time <= stop]
+    window = {"time": [(times[index] - edge) * 1e9 for index in keep]}
+    for name, _ in WAVE_TRACES:
+        window[name] = [wave[name][index] for index in keep]
+    return edge, window
+
+
 # -----------------------------------------------------------------------------
 # Tables
 # -----------------------------------------------------------------------------
@@ -188,6 +280,24 @@ def plot_access(access, path):
     plt.close(figure)
 
 
+def plot_read(window, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.0), dpi=100)
+    for name, label in WAVE_TRACES:
+        axes.plot(window["time"], window[name], linewidth=1.0, label=label)
+    axes.set_xlabel("time from the rising clock edge (ns)")
+    axes.set_ylabel("voltage (V)")
+    axes.set_xlim(WINDOW[0] * 1e9, WINDOW[1] * 1e9)
+    axes.legend(loc="center left", bbox_to_anchor=(1.0, 0.5), fontsize=7)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 # -----------------------------------------------------------------------------
 # Document
 # -----------------------------------------------------------------------------
@@ -204,7 +314,7 @@ CHECK_ROWS = (
 )
 
 
-def document(macro, core, statuses, core_statuses, pending, run_name, plots, race=None):
+def document(macro, core, statuses, core_statuses, pending, run_name, plots, race=None, read_run=None):
     splits = split_rows(macro)
     access = access_rows(macro)
     worst_access, worst_where = worst(macro, "access_time", largest=True)
@@ -295,6 +405,16 @@ def document(macro, core, statuses, core_statuses, pending, run_name, plots, rac
         "",
         f"![Access time at each corner]({plots['access']})",
         "",
+    ]
+    if read_run is not None:
+        out += [
+            "The read of bit 15 of word 15 at the first clock edge after reset is plotted below against "
+            f"the time from the rising clock edge ({read_run}).",
+            "",
+            f"![One read at tt]({plots['read']})",
+            "",
+        ]
+    out += [
         "The setup and hold targets were run through the synthesized sequencer at transistor level, "
         "with every input valid only from the setup time before each edge to the hold time after it, "
         "as below.",
@@ -396,6 +516,8 @@ def main(argv):
                         help="the run that made the figures, as 'signoff run of commit 0000000'")
     parser.add_argument("--margin", help="build/margin.txt of make margin")
     parser.add_argument("--margin-run", help="the run that made the margin report")
+    parser.add_argument("--read-wave", help="read_wave.txt of the split bench at tt")
+    parser.add_argument("--read-wave-run", help="the run that made the read waveforms")
     parser.add_argument("--out", default="doc/datasheet.md")
     args = parser.parse_args(argv)
 
@@ -409,12 +531,20 @@ def main(argv):
         if not args.margin_run:
             raise DatasheetError("--margin needs --margin-run")
         margin = (read_margin(args.margin), args.margin_run)
+    read = None
+    if args.read_wave:
+        if not args.read_wave_run:
+            raise DatasheetError("--read-wave needs --read-wave-run")
+        _, read = read_window(read_wave(args.read_wave))
 
     folder = Path(args.out).parent
-    plots = {"split": "datasheet_split.png", "access": "datasheet_access.png"}
-    text = document(macro, core, statuses, core_statuses, pending, args.run_name, plots, margin)
+    plots = {"split": "datasheet_split.png", "access": "datasheet_access.png", "read": "datasheet_read.png"}
+    text = document(macro, core, statuses, core_statuses, pending, args.run_name, plots, margin,
+                    args.read_wave_run if read is not None else None)
     plot_split(split_rows(macro), folder / plots["split"])
     plot_access(access_rows(macro), folder / plots["access"])
+    if read is not None:
+        plot_read(read, folder / plots["read"])
     Path(args.out).write_text(text)
     print(f"datasheet: wrote {args.out}")
 

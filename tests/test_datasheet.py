@@ -133,3 +133,67 @@ def test_unread_status_fails(tmp_path):
     path.write_text(path.read_text().replace("met on the layout", "passed somehow"))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_statuses(path)
+
+
+# -----------------------------------------------------------------------------
+# Read waveforms
+# -----------------------------------------------------------------------------
+
+def test_read_edge_is_the_rising_one_after_four_and_a_half_ns():
+    wave = datasheet.read_wave(CASES / "read_wave.txt")
+    # edges at 2.05 ns (rise), 4.05 ns (rise) and 4.75 ns (fall) come first
+    assert datasheet.clock_edge(wave) == pytest.approx(5.25e-9, abs=1e-12)
+
+
+def test_read_window_is_in_ns_from_the_edge():
+    edge, window = datasheet.read_window(datasheet.read_wave(CASES / "read_wave.txt"))
+    assert edge == pytest.approx(5.25e-9, abs=1e-12)
+    assert window["time"][0] >= -0.2 and window["time"][-1] <= 2.5
+    index = window["time"].index(pytest.approx(1.0))
+    assert window["xsram.xcore.xarray.bl15"][index] == pytest.approx(1.5)
+    assert window["xsram.xcore.detect"][index] == pytest.approx(1.8)
+
+
+def test_document_plots_the_read_with_its_run(tmp_path):
+    args = margin_args(tmp_path, CASES / "margin_report.txt")
+    args += ["--read-wave", str(CASES / "read_wave.txt"),
+             "--read-wave-run", "split bench at tt with no mismatch on commit 0000000"]
+    datasheet.main(args)
+    text = (tmp_path / "datasheet.md").read_text()
+    timing = text.split("\n## 4 ")[1].split("\n## 5 ")[0]
+    assert "(split bench at tt with no mismatch on commit 0000000)" in timing
+    assert "(datasheet_read.png)" in timing
+    assert (tmp_path / "datasheet_read.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("name, message", [
+    ("read_wave_missing.txt", "no waveform file"),
+    ("read_wave_no_sae.txt", "no column xsram.xcore.sae"),
+    ("read_wave_no_header.txt", "no header"),
+])
+def test_broken_read_wave_fails(name, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_wave(CASES / name)
+
+
+def test_read_wave_without_edge_fails():
+    wave = datasheet.read_wave(CASES / "read_wave_no_edge.txt")
+    with pytest.raises(datasheet.DatasheetError, match="no rising edge"):
+        datasheet.read_window(wave)
+
+
+def test_short_or_ragged_read_wave_fails(tmp_path):
+    lines = (CASES / "read_wave.txt").read_text().splitlines(keepends=True)
+    path = tmp_path / "read_wave.txt"
+    path.write_text("".join(lines[:15]))
+    with pytest.raises(datasheet.DatasheetError, match="do not cover"):
+        datasheet.read_window(datasheet.read_wave(path))
+    path.write_text("".join(lines[:5]) + lines[5].split("  ", 3)[0] + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="line 6"):
+        datasheet.read_wave(path)
+
+
+def test_read_wave_without_its_run_fails(tmp_path):
+    args = margin_args(tmp_path, CASES / "margin_report.txt") + ["--read-wave", str(CASES / "read_wave.txt")]
+    with pytest.raises(datasheet.DatasheetError, match="needs --read-wave-run"):
+        datasheet.main(args)
