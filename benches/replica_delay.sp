@@ -11,24 +11,26 @@ vsup      vdd      0        {vdd}
 * Controls
 * -----------------------------------------------------------------------------
 
-* mode 00, so units 0 and 1 pull, and the done latch is still clear
-ven0      en0      0        {vdd}
-ven1      en1      0        {vdd}
-ven2      en2      0        0
+* mode 00: rd_n low and early_n high, so the enable NORs hold units 0 and
+* 1 on until stop rises, and the done latch is still clear
 vdone     done_n   0        {vdd}
 
 * P1 holds dbl at vdd through the operating point and lets go 0.5 ns
 * before wlen rises
-vrd       rd_pre_n 0        pwl(0 0 0.4n 0 0.5n {vdd})
-vwlen     wlen     0        pwl(0 0 1n 0 1.1n {vdd})
+vrd       rd_go    0        pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
+xrd       rd_go    rd_pre_n vdd      0    inv  wn=0.42 wp=0.84
+vwlen     wlen_in  0        pwl(0 0 1n 0 1.1n {vdd})
+xwlen_buf wlen_in  wlen_b   vdd      0    inv  wn=0.42 wp=0.84
+xwlen_drv wlen_b   wlen     vdd      0    inv  wn=3.36 wp=7.56
+cwlen     wlen     0        40f
 
 * -----------------------------------------------------------------------------
 * Dummy wordline driver
 * -----------------------------------------------------------------------------
 
 * the row decoder's stages and wire, rd held high
-xgate     vdd      wlen     dwl_n    vdd  0    nand2 wn=0.42 wp=0.945
-xdrv      dwl_n    dwl      vdd      0    inv  wn=1.89 wp=1.89
+xgate     vdd      wlen     dwl_n    vdd  0    nand2 wn=0.63 wp=1.26
+xdrv      dwl_n    dwl      vdd      0    inv  wn=2.52 wp=3.36
 cwire     dwl      0        3f
 
 * -----------------------------------------------------------------------------
@@ -40,10 +42,10 @@ xrep      dwl en0 en1 en2 rd_pre_n done_n detect stop vdd 0 replica_column
 * detect sets the done latch and fires sae, stop ends the enables and wlen
 xset      detect   vdd      set_n    vdd  0    nand2 wn=0.42 wp=0.42
 xsae      detect   0        vdd      sae_n vdd 0 oai21 wn=5.04 wp=0.84
-xen0      0        stop     en0_n    vdd  0    nor2 wn=0.84 wp=0.84
-xen1      0        0        stop     en1_n vdd 0 nor3 wn=0.84 wp=0.84
-xen2      0        0        stop     en2_n vdd 0 nor3 wn=0.84 wp=1.26
-xwlen     0        stop     wlen_end vdd  0    nor2 wn=7.56 wp=7.56
+xen0      0        stop     en0      vdd  0    nor2 wn=0.84 wp=0.84
+xen1      0        0        stop     en1  vdd  0   nor3 wn=0.84 wp=0.84
+xen2      0        vdd      stop     en2  vdd  0   nor3 wn=0.84 wp=1.26
+xwlen_end 0        stop     wlen_end vdd  0    nor2 wn=7.56 wp=7.56
 
 * -----------------------------------------------------------------------------
 * Delay
