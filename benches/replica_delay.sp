@@ -39,12 +39,12 @@ cwire     dwl      0        3f
 
 xrep      dwl en0 en1 en2 rd_pre_n done_n detect stop vdd 0 replica_column
 
-* detect sets the done latch and fires sae, stop ends the enables and wlen
+* detect sets the done latch, fires sae and ends the enables, stop ends wlen
 xset      detect   vdd      set_n    vdd  0    nand2 wn=0.42 wp=0.42
 xsae      detect   0        vdd      sae_n vdd 0 oai21 wn=5.04 wp=0.84
-xen0      0        stop     en0      vdd  0    nor2 wn=0.84 wp=0.84
-xen1      0        0        stop     en1  vdd  0   nor3 wn=0.84 wp=0.84
-xen2      0        vdd      stop     en2  vdd  0   nor3 wn=0.84 wp=1.26
+xen0      0        detect   en0      vdd  0    nor2 wn=0.84 wp=0.84
+xen1      0        0        detect   en1  vdd  0   nor3 wn=0.84 wp=0.84
+xen2      0        vdd      detect   en2  vdd  0   nor3 wn=0.84 wp=1.26
 xwlen_end 0        stop     wlen_end vdd  0    nor2 wn=7.56 wp=7.56
 
 * -----------------------------------------------------------------------------

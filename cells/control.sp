@@ -22,12 +22,13 @@ xearly    tm_early early_n  vdd vss inv   wn=0.42 wp=0.84
 * Unit enables, removed by the detector
 * -----------------------------------------------------------------------------
 
-* stop ends the units' discharge at once, so dbl stops near the
-* detector's threshold
-xen0_nor  rd_n stop en0              vdd vss nor2  wn=0.84 wp=0.84
-xen1_nor  rd_n tm_late stop en1      vdd vss nor3  wn=0.84 wp=0.84
+* detect ends the units' discharge, so dbl stops near the detectors'
+* threshold. Taken from detect and not from stop, the enables can never
+* fall before detect has fired, and stop carries only the wlen driver.
+xen0_nor  rd_n detect en0              vdd vss nor2  wn=0.84 wp=0.84
+xen1_nor  rd_n tm_late detect en1      vdd vss nor3  wn=0.84 wp=0.84
 * four pull-downs on en2
-xen2_nor  rd_n early_n stop en2      vdd vss nor3  wn=0.84 wp=1.26
+xen2_nor  rd_n early_n detect en2      vdd vss nor3  wn=0.84 wp=1.26
 
 * -----------------------------------------------------------------------------
 * Clock buffer, gated by reset

@@ -51,11 +51,12 @@ xp1       dbl rd_pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 
 * Two matched detectors of low-threshold devices. The PMOS is ten times the
 * NMOS, so each trips above mid-rail while dbl still falls fast (0.50 of vdd
-* at tt, 0.38 at sf, 0.64 at fs). A larger PMOS raises sf little and fs much,
-* and its gate is most of dbl's capacitance. detect fires sae and stop ends
-* wlen and the units' enables, so neither carries the other's load. Their
-* shared foot opens once the done latch is set, because a dbl parked near
-* mid-rail would hold both in crowbar conduction for the rest of clk high.
+* at tt, 0.38 at sf, 0.64 at fs). A larger PMOS raises sf little and fs
+* much, and its gate adds to dbl's capacitance. detect fires sae and removes
+* the units' enables, and stop ends wlen, so neither carries the other's
+* load. Their shared foot opens once the done latch is set, because a dbl
+* parked near mid-rail would hold both in crowbar conduction for the rest
+* of the clock high time.
 xdetect_p detect   dbl      vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xdetect_n detect   dbl      foot vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstop_p   stop     dbl      vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38

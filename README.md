@@ -4,7 +4,7 @@ sram16x16 is a 16-word by 16-bit self-timed SRAM macro in SKY130 for a microcont
 
 ## 1 Block diagram
 
-The inputs are held by transparent-low latches in the sequencer, so the address is decoded while clk is low. The rising clock edge starts the access through a transistor clock buffer in the control block. wlen raises the selected wordline and, through a copy of a row driver, the dummy wordline, so the dummy bitline and the data bitlines start to fall together. When the dummy bitline crosses the detector's threshold, detect ends wlen and fires sae.
+The inputs are held by transparent-low latches in the sequencer, so the address is decoded while clk is low. The rising clock edge releases the precharge and starts the access through a transistor clock buffer in the control block. wlen raises the selected wordline and, through a scaled row driver, the dummy wordline, so the dummy bitline and the data bitlines start to fall together. Two matched detectors read the dummy bitline. detect fires sae, and stop drops wlen and the driver units' enables, so the read ends at detect and the dummy bitline stops near the detectors' threshold.
 
 ```
   cs we addr[3:0] din[15:0] tm[1:0] rst_n            clk
@@ -20,11 +20,12 @@ The inputs are held by transparent-low latches in the sequencer, so the address 
   | NOR2, wl and |  | latch, pre_n, wen and sae  |
   | dummy wl     |  | drivers, unit enables      |
   | drivers      |  +---^----------+-------------+
-  +--+-------+---+      | detect   | en[2:0], rd_pre_n
+  +--+-------+---+      | detect,  | en[2:0], rd_pre_n,
+     |       |          | stop     | done_n
      |       | dwl  +---+----------v-------------+
      |       +----->| replica_column: 16 dummy   |
      |              | cells, 6 DBD units, P1,    |
-     | wl[15:0]     | detector                   |
+     | wl[15:0]     | two footed detectors       |
   +--v--------------+----------------------------+------------+
   | 16 x column: 16 bit cells, precharge and equalizer,       |
   | write driver, sense amplifier with output latch           |

@@ -348,3 +348,9 @@ Fix: the pre_n NAND3's PMOS went to 5.04 um, which brought the wordline to 1.36 
 Symptom: the dummy bitline stood at 0.41 of vdd at ss and 0.37 at sf when detect reached 50%, against at least 0.45 (split, 40 samples).
 Cause: the detector's output rises through its PMOS, and the kit's sf corner has slow PMOS at -40 C while the units, all NMOS, are fast there. The dummy bitline falls at about 9 mV/ps at sf while detect takes 60 to 90 ps to follow. The PMOS's threshold also adds its process and temperature shifts at sf (slow, cold) and fs (fast, hot), so raising the level at sf raises it twice as much at fs.
 Fix: none that holds. The attempts are in section 7, and the row stays in signoff/pending with its figure. The split ratio, which the level serves, is met.
+
+**Pass gate kept at 1.0 um.**
+The pass gate's length was weighed with the wordline charge beside the bitline slope and T, and no shorter gate was simulated. At 0.6 um the read current rises by about half, and the units' current with it, so T falls for the same C_DBL while t_d does not. T is 2.8 t_d at ss in the design (split, 40 samples, schematic replica column), so a 0.6 um gate would bring it close to the floor of 2 t_d and give t_d, which does not track the cell, a larger share of the split. The wordlines would save about 0.2 pJ of gate charge, and the bitlines, which then fall faster in the 90 to 180 ps that the wordline stays up after sae, would take most of it back (0.95 pJ for bitlines and wordlines together at 1.0 um against 0.92 pJ at 0.6 um, by the arithmetic of the fourth plan's review). TCRIT at sf and at fs -40 C, where a long pass gate slows the write most, is 0.073 and 0.088 of the wordline pulse (tcrit, 40 samples).
+
+**Drawn replica column.**
+The replica column was redrawn with the two detectors as one cell placed twice in the same orientation, each between a substrate tap row and a well tap row, with half of the foot device in each and the halves joined on metal2. Extraction gives both detectors the same coupling to dbl, foot, vss and vdd within 0.1 aF. The extracted dummy bitline carries 19.3 fF of wire to vss, as a bitline does, so T grows from 280 ps on the schematic to 367 ps at tt and the split from 316 to 404 mV (split, nominal). A larger or smaller detector PMOS moves T by under 3%, since its gate adds to C_DBL what its higher threshold takes off the swing (8.4, 6.3 and 11.2 um gave 367, 362 and 375 ps at tt). The split at tt therefore stays above the 200 to 300 mV that the energy budget assumes. Halving it needs N = 4 in mode 00, and then T falls below 2 t_d at ss.
