@@ -197,3 +197,49 @@ The cases below were found in runs of the sequencer, its flow and the model benc
      - The first model bench took C_DBL from the measured replica delay, so its T equalled the transistors' T by construction and a fault in the unit enables moved the model with it.
      - C_BL, C_DBL and the unit current come from their own block runs (ramps with every wordline or unit off, and a DC sweep of the units), and the units' current follows the dummy wordline's rise.
      - model_agreement at every corner, and the planted fault on the en2 gate, which the row must fail (CI run).
+
+6 Read ended at detect
+======================
+
+The findings below come from the fourth version of the plan and its review, which measured the landed design and reviewed the new read ending against its budgets. They were fixed in the design as listed. "make test run" means `make test` on commit 2fd4d4d, with the extracted column and replica column and 40 samples where a row has them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - Read at tt: the wordline stayed up 922 ps, about 450 ps of it after detect, and the bitlines fell to 0.58 V.
+     - detect fires sae, and a second, matched detector (stop) drops wlen through one NOR2, so the wordline falls through three stages. The row gates' PMOS and the row inverters' NMOS were enlarged for the fall.
+     - split row wordline_after_sense, at most 150 ps at tt in every sample (105 ps worst), and split prints wl_after_sae_ps and wl_low_after_sae_ps at every corner. read_energy splits the bitline branch at sae's fall (0.60 and 0.65 pJ).
+   * - E3
+     - Read at tt and sf: the dummy bitline fell to ground and to -0.19 and -0.37 V when dwl fell.
+     - detect removes the units' enables, so the dummy bitline stops near the detectors' threshold.
+     - split row dummy_bitline_low, at least -0.05 V at every corner in every sample (0.473 V worst, at sf).
+   * - E4
+     - Split ratio: the detector tripped in the dummy bitline's slow tail, at 0.30 of vdd at sf and 0.48 at fs.
+     - Two detectors of 8.4/0.35 um LVT PMOS over 0.84/0.15 um LVT NMOS, tripping at 0.375 to 0.646 of vdd. The level of at least 0.45 is not reached at ss and sf.
+     - split row detect_level at every corner (pending at ss and sf, attempts in doc/design_notes.md section 7), stretch row split_at_detect, and the split ratio goal (1.762).
+   * - E5
+     - The dummy wordline carried 20 dummy gates besides the units' pass gates.
+     - The dummy gates were removed and the wire scaled to the units' share. The driver is sized for mode 01, where every unit's pass gate forms a channel.
+     - read_energy decoder branch (0.54 pJ against 0.73), stretch row dummy_wordline_skew at every corner (42 to 81 ps lead), and early_split_ratio (0.629).
+   * - E6
+     - The pass gate was lengthened for read current alone, and the wordlines gained about 100 fF each.
+     - The pass gate stays at 1.0 um, weighed with the wordline charge, the bitline slope and T (doc/design_notes.md section 14). No shorter gate was simulated.
+     - read_energy breakdown, write_tcrit at sf and write_tcrit_fs at fs -40 C (0.073 and 0.088, 40 samples).
+   * - E8
+     - Read at ss: the wordline rose 1.44 ns after the clock edge, since pre_n was released through six stages.
+     - pre_n is released through two stages (pending_n and the pre_n NAND3 with a 5.04 um PMOS), and wlen still waits for pre_n to pass vdd - \|Vtp\|.
+     - critical_path prints stage_pre_ns, stage_wlen_ns, stage_wl_ns and stage_sae_ns at every corner, and row precharge_release, at least 0 ps at every corner (254 ps worst, at ff). Wordline at 1.36 ns at ss.
+   * - V4
+     - A dummy bitline parked near mid-rail held the detector's NMOS on for the rest of clk high.
+     - Both detectors stand on one foot device gated by done_n.
+     - read_energy branch of the dummy bitline and detectors (0.39 pJ at tt).
+   * - V5
+     - t_d was 158 ps at tt, and T had to stay at least 2 t_d.
+     - The sae gate's NMOS is 5.04 um and the sae driver's PMOS 16.8 um.
+     - split rows sense_delay_tt (at most 100 ps, 96.5 ps worst), sense_delay_slow (at most 170 ps at ss and sf, 135.9 ps worst) and replica_over_sense_delay (at least 2.0 at every corner, 3.37 worst).

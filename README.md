@@ -51,57 +51,70 @@ The macro has the pins below. The clock runs at up to 100 MHz with a duty cycle 
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/sram16x16.toml` and `signoff run signoff/sram16x16_core.toml` in the continuous-integration run of commit f016366, in a fresh clone (SIGNOFF OPEN and SIGNOFF PASS). The data column and the replica column are simulated from their extracted layouts (capacitance only), and control, the row decoder and the sequencer from their schematics, the sequencer as the routed kit-cell netlist in read_energy and write_timing and in d_cosim elsewhere. signoff labels such figures "on the schematic", because not every block is drawn. The model, logic and flow figures come from the real-number model, Icarus and OpenROAD. Rows that are not met stand in signoff/pending with their reason. doc/datasheet.md is generated from the same run.
+The figures below come from `signoff run signoff/sram16x16.toml` in `make test` on commit 2fd4d4d, and from `signoff run signoff/sram16x16_core.toml` run on its own right after it on the same cells (rows marked core), which ended SIGNOFF PASS. The data column and the replica column are simulated from their extracted layouts (capacitance only), and control, the row decoder and the sequencer from their schematics, the sequencer as the routed kit-cell netlist in read_energy and write_timing and in d_cosim elsewhere. signoff labels such figures "on the schematic", because not every block is drawn. The model, logic and flow figures come from the real-number model, Icarus and OpenROAD. Rows that are not met stand in signoff/pending with their reason. In that run the rows detect_level and dummy_bitline_low, and three stretch rows on the split bench, were judged at tt alone, since they did not yet name their corners. Their figures at the other corners below are read from the same run's split logs, and the configuration now names all five corners. Because detect_level passed at tt under its pending row, that run ended SIGNOFF FAIL. The continuous-integration run of the commit that carries these notes is the one that judges all five corners.
 
 | Row | Bench | Limit | Figure | Where |
 |-----|-------|-------|--------|-------|
 | function_typical | typical | at least 512 bit | 512 bit | tt |
 | function_corners | critical_path | at least 32 bit | 32 bit | every corner |
-| access_time | critical_path | at most 4.0 ns | 2.90 ns | ss, worst of five corners |
-| access_time_stretch | critical_path | at most 3.0 ns | 2.90 ns | ss, worst of five corners |
+| access_time | critical_path | at most 4.0 ns | 2.45 ns | ss, worst of five corners |
+| access_time_stretch | critical_path | at most 3.0 ns | 2.45 ns | ss, worst of five corners |
 | sense_offset_sigma | sense_offset | at most 8 mV | 5.93 mV | tt, sigma of 40 samples, drawn column |
-| split_mean | split | at least 40 mV | 729.9, 802.4, 953.2, 986.1, 478.3 mV | tt, ss, ff, sf, fs, mean of 40 samples |
-| split_sigma | split | no limit | 21.9, 31.1, 27.1, 33.9, 15.0 mV | tt, ss, ff, sf, fs, 40 samples |
-| split_margin (goal) | split | at least 40 mV | 631.3, 662.3, 831.4, 833.7, 410.8 mV | tt, ss, ff, sf, fs |
-| split_ratio (goal) | split | at most 2.0 | 2.062 | five corners; not met |
-| write_tcrit | tcrit | at most 0.5 | 0.0789 | sf, worst of 40 samples |
+| split_mean | split | at least 40 mV | 433.4, 437.8, 525.2, 495.4, 298.1 mV | tt, ss, ff, sf, fs, mean of 40 samples |
+| split_sigma | split | no limit | 17.3, 25.8, 20.4, 29.3, 13.1 mV | tt, ss, ff, sf, fs, 40 samples |
+| split_margin (goal) | split | at least 40 mV | 355.5, 321.7, 433.3, 363.5, 239.1 mV | tt, ss, ff, sf, fs |
+| split_ratio (goal) | split | at most 2.0 | 1.762 | five corners |
+| write_tcrit | tcrit | at most 0.5 | 0.0732 | sf, worst of 40 samples |
 | write_every_sample | tcrit | at least 1 | 1 | sf, every one of 40 samples |
-| write_tcrit_fs (project) | tcrit | at most 0.5 | 0.0876 | fs at -40 C, worst of 40 samples |
+| write_tcrit_fs (project) | tcrit | at most 0.5 | 0.0875 | fs at -40 C, worst of 40 samples |
 | write_every_sample_fs (project) | tcrit | at least 1 | 1 | fs at -40 C, every one of 40 samples |
-| read_energy | read_energy | at most 3 pJ | 5.91 pJ | tt; not met |
-| early_split_ratio | test_modes | 0.40 to 0.70 | 0.607 | tt |
-| late_split_ratio (project) | test_modes | at least 1.3 | 1.566 | tt |
+| read_energy | read_energy | at most 3 pJ | 5.77 pJ | tt; not met |
+| early_split_ratio | test_modes | 0.40 to 0.70 | 0.629 | tt |
+| late_split_ratio (project) | test_modes | at least 1.3 | 2.93 | tt |
 | test_mode_reads (project) | test_modes | at least 80 bit | 80 bit | tt |
-| order_wordline (project) | critical_path | at least 0 ns | 0.207 ns | ff, worst of five corners |
-| order_sense (project) | critical_path | at least 0 ns | 0.318 ns | ff, worst of five corners |
-| long_write_sense (project) | long_write | at most 0.1 | 0.0077 | fs, clk high for 20 us |
+| order_wordline (project) | critical_path | at least 0 ns | 0.205 ns | ff, worst of five corners |
+| order_sense (project) | critical_path | at least 0 ns | 0.425 ns | ff, worst of five corners |
+| precharge_release (project) | critical_path | at least 0 ps | 254 ps | ff, worst of five corners |
+| wordline_after_sense (project) | split | at most 150 ps | 105 ps | tt, worst of 40 samples |
+| dummy_bitline_low (project) | split | at least -0.05 V | 0.473 V | sf, worst of five corners and 40 samples |
+| detect_level (project) | split | at least 0.45 | 0.499, 0.412, 0.488, 0.375, 0.646 | tt, ss, ff, sf, fs, mean of 40 samples; not met at ss and sf |
+| sense_delay_tt (project) | split | at most 100 ps | 96.5 ps | tt, worst of 40 samples |
+| sense_delay_slow (project) | split | at most 170 ps | 135.9 ps | ss, worst of ss and sf, 40 samples each |
+| replica_over_sense_delay (project) | split | at least 2.0 | 3.37 | ss, worst of five corners and 40 samples |
+| long_write_sense (project) | long_write | at most 0.1 | 0.0018 | fs, clk high for 20 us |
 | reset_write_reads (project) | reset_write | at least 64 bit | 64 bit | tt |
 | setup_hold_reads (project) | write_timing | at least 64 bit | 64 bit | ss and ff, inputs valid from 1.490 ns before to 0.590 ns after each edge |
-| model_agreement | model | at most 10% | 1.41, 2.03, 0.04, 1.68, 3.67% | tt, ss, ff, sf, fs, model against transistors |
+| model_agreement | model | at most 10% | 1.87, 2.04, 1.27, 1.12, 3.19% | tt, ss, ff, sf, fs, model against transistors |
 | logic_checks, logic_failures | logic | at least 100, at most 0 | 144, 0 | Icarus, self-checking bench around the model |
 | logic_reset | logic | at most 0 | 0 | Icarus, sequencer outputs after reset |
 | flow_setup_slack, flow_hold_slack | flow | at least 0 ns | 0.000, 0.413 ns | OpenROAD, worst of slow and fast with a 5% derate |
 | flow_route_violations | flow | at most 0 | 0 | OpenROAD, after detailed routing |
-| sense_offset_sigma_column (core) | sense_offset | at most 8 mV | 5.93 mV | tt, ss and ff, worst sigma of 40 samples, drawn column |
-| drc, lvs, pex (core) | | zero errors, match | passed | column (566.3 um2) and replica_column (453.5 um2) |
-| faults | | each caught | 3 of 3, 1 of 1 | predecode_literal, test_mode_decode and unit_enable_copy; sense_strap_contact in the core |
+| faults | | each caught | 3 of 3 | predecode_literal, test_mode_decode and unit_enable_copy |
+| sense_offset_sigma_column (core) | sense_offset | at most 8 mV | 5.93 mV | tt, sigma of 40 samples, drawn column |
+| replica_delay_spread (core) | replica_delay | at most 0.013 | 0.0071, 0.0077, 0.0061 | tt, ss, ff, sigma over mean of 40 samples, drawn replica column |
+| replica_delay_mean (core) | replica_delay | no limit | 387.7, 459.2, 263.8 ps | tt, ss, ff, mean of 40 samples, dwl to detect |
+| drc, lvs, pex (core) | | zero errors, match | passed | column (566.3 um2) and replica_column (494.0 um2) |
+| faults (core) | | each caught | 1 of 1 | sense_strap_contact |
 
-The setup slack of 0.000 ns is that of the latches' time borrowing, which OpenSTA reports at zero. The mode-00 split at tt is 727.5 mV in test_modes. The replica delay T is 2.56 to 3.14 times t_d (split, every corner, all 40 samples), and the dummy wordline follows the wordline by -18 to 26 ps. The read energy of 5.91 pJ breaks down by supply branch as below (read_energy at tt in the same run; pJ per read).
+The setup slack of 0.000 ns is that of the latches' time borrowing, which OpenSTA reports at zero. In the split bench T, from the dummy wordline to detect, is 387, 463, 262, 420 and 495 ps at tt, ss, ff, sf and fs, and t_d, from detect to sae at 25% of vdd, 95.5, 135, 61.1, 113 and 138 ps (means of 40 samples). The dummy wordline rises 42 to 81 ps before the wordline (means at each corner), because its driver is sized for the heavier load of mode 01. The wordline falls below 10% of vdd 64 to 135 ps after sae's 50% point over the corners, and the dummy bitline stops at 0.48 V (sf) to 0.81 V (fs).
+
+The read energy of 5.77 pJ breaks down by supply branch as below, against the per-block budget of 2.75 pJ in the architecture's fourth version (read_energy at tt in the same run; pJ per read). wlen's driver sits on the control branch.
 
 | Branch | Energy (pJ) | Budget (pJ) |
 |--------|-------------|-------------|
-| Bitlines (cells, precharge, write drivers) | 1.72 | 0.60 |
-| Sense amplifiers and outputs | 1.23 | 0.80 |
-| Wordline and decoder | 0.73 | 0.30 |
-| Control (clock buffer, wlen, wen, done latch) | 0.65 | 0.15 |
-| sae line | 0.57 | 0.25 |
-| Sequencer (routed kit cells) | 0.43 | 0.25 |
-| Dummy bitline | 0.31 | 0.15 |
-| pre_n line | 0.27 | 0.15 |
+| Bitlines (cells, precharge, write drivers) | 1.25 (0.60 before sae falls, 0.65 after) | 0.40 |
+| Sense amplifiers, output latches and dout | 1.24 | 0.85 |
+| Wordline, dummy wordline and decoder | 0.54 | 0.55 |
+| sae line | 0.59 | 0.35 |
+| Control (clock buffer, wlen, done latch, enables) | 0.95 | 0.20 |
+| Sequencer (routed kit cells) | 0.48 | 0.20 |
+| Dummy bitline, its units and the detectors | 0.39 | 0.08 |
+| pre_n line | 0.32 | 0.12 |
+| **Total** | **5.77** | **2.75** |
 
-make margin (on commit f016366, tt models, extracted column and replica column, 49 runs in 524 s on two ngspice runs at a time) found the critical condition at 1.62 V and -40 C on its 3 by 3 grid of supply and temperature. There, with 40 mismatch samples, path A (the critical cell's split reaching 40 mV) takes 1300.7 ps from the clock edge with a sigma of 18.1 ps and path B (sae at 25% of vdd) 1865.1 ps with a sigma of 18.5 ps, correlated by 0.748. The margin needed at 4.5 sigma is 54.0 ps against 564.3 ps.
+The bitline charge after sae falls is the restore of the sense amplifiers' latch nodes through the bitlines. sae falls 1.98 ns after the clock does (the read_energy deck of that run at tt, run again with detect, the dummy bitline and done_n saved), which doc/design_notes.md section 14 explains.
 
-The write critical time is found by a bisection of the wordline pulse with 7 steps, so it reads high by up to one step (35 ps of wlen). The CI run took 1203 s for `make test` on 8 cores, with 107 one-thread minutes over 339 runs (split 42, tcrit 25, typical 12, critical_path 9, model 6).
+The write critical time is found by a bisection of the wordline pulse with 7 steps, so it reads high by up to one step (35 ps of wlen). The run of `make test` took about 52 minutes on this machine's 8 cores, with 329 one-thread minutes over 339 runs (split 140, tcrit 96, typical 23, critical_path 20, model 17). The machine runs a single split bench in 34 s, and the same bench on commit 413a639 in 36 s, against 13 s a run in the CI run of commit f016366, so the machine, not the design, sets the longer time.
 
 ## 4 Use
 

@@ -175,8 +175,9 @@ The attempts on read energy (at most 3.0 pJ at tt) are listed below.
 | 1 | First cut | 4.31 | signoff run of the first cut, schematic |
 | 2 | Replica from wlen, pass gate 1.0 um, sense amplifier resized (isolation 1.26 um, output driver halved), sae, pre_n and wlen drivers halved | 4.36 schematic, 5.68 extracted | read_energy at tt |
 | 3 | As 2 with wlen dropped by a NOR2 on detect and row gates with 1.68 um PMOS | 5.67 extracted | read_energy at tt |
+| 4 | Read ended at detect (section 14): stop drops wlen through one NOR2, detect removes the enables, dummy wordline load cut to the units, two-stage precharge release. Aimed at the bitline and wordline lines (E1, E3, E5) | 5.77 extracted: bitlines 1.25 (1.72 before), decoder 0.54 (0.73), control 0.95 (0.65), dummy bitline and detectors 0.39 (0.31) | read_energy at tt, make test on commit 2fd4d4d |
 
-Attempt 2 is the design. Meeting the row needs a shorter wordline time than the replica allows while its T stays several times t_d, and a sense amplifier whose latch nodes are not restored through the bitlines.
+Attempt 4 is the design. The bitline and decoder lines fell by 0.66 pJ, and control rose by 0.30 pJ. Its larger gates (the wlen NOR2, the row gates' 2.52 um PMOS on wlen, and the sae gate sized for t_d) are the likely cause, but they were not measured one by one. Before attempt 4, meeting the row needed a shorter wordline time than the replica allows while its T stays several times t_d, and a sense amplifier whose latch nodes are not restored through the bitlines.
 
 In the CI run of commit f016366 the split bench reads at the first edge after reset (section 10), which gives means of 729.9, 802.4, 953.2, 986.1 and 478.3 mV and a ratio of 2.062, and read_energy runs the routed sequencer (section 12), which gives 5.91 pJ with the sequencer at 0.43 pJ in place of 0.18 pJ. Neither change is an attempt on its row.
 
@@ -322,7 +323,7 @@ Fix: the model lets the units' current grow in proportion from dwl's 50% point t
 
 ## 14 Read ended at detect
 
-The fourth design ends a read at detect. Two matched detectors read the dummy bitline: detect fires sae through the OAI21 and its driver, and stop drops wlen through one NOR2 and removes the units' enables through the enable NORs, so the wordline falls soon after sae and the dummy bitline stops near the detectors' threshold. Both detectors stand on one foot device gated by done_n. The dummy wordline driver and its wire are scaled to the units' share of a wordline (3/8), with the 20 dummy gate loads removed, and the clock releases the precharge through two stages (pending_n and the pre_n NAND3). Figures named "split, nominal" come from `signoff sim signoff/sram16x16.toml split --samples 0` at the five corners with the extracted column and the replica column as a schematic.
+The fourth design ends a read at detect. Two matched detectors read the dummy bitline. detect fires sae through the OAI21 and its driver and removes the units' enables through the enable NORs, and stop drops wlen through one NOR2, so the wordline falls soon after sae and the dummy bitline stops near the detectors' threshold. Both detectors stand on one foot device gated by done_n. The dummy wordline's wire is scaled to the units' share of a wordline (3/8), with the 20 dummy gate loads removed, and its driver is sized for mode 01. The clock releases the precharge through two stages (pending_n and the pre_n NAND3). Figures named "split, nominal" come from `signoff sim signoff/sram16x16.toml split --samples 0` at the five corners, with the extracted column and, until the replica column was redrawn, the replica column as a schematic. Figures named "make test on commit 2fd4d4d" have both columns extracted.
 
 **Clock edge found at the start of the run.**
 Symptom: at ss the split bench printed wl_ns and sae_ns about 5 ns long, while T and the split were right.
@@ -332,25 +333,35 @@ Fix: every measure in the split bench starts after 4.5 ns, after reset and befor
 **Dummy bitline below ground at sf.**
 Symptom: with detectors of 2.52/0.35 um LVT PMOS the dummy bitline fell to -0.137 V at sf (split, nominal).
 Cause: stop rose 172 ps after the dummy bitline crossed vdd/2, since the low-threshold PMOS is slow at -40 C and carries the wlen driver and the three enable gates. The units pulled the dummy bitline near ground before the enables fell, and dwl's fall coupled it below.
-Fix: both detectors were made 8.4/0.35 um over 0.84/0.15 um, and the dummy bitline's lowest point is 0.40 V at sf and 0.58 V at tt (split, 40 samples).
+Fix: both detectors were made 8.4/0.35 um over 0.84/0.15 um, and the enables now fall with detect. The dummy bitline's lowest point is 0.47 V at sf and 0.68 V at tt (split, 40 samples, make test on commit 2fd4d4d).
 
 **Wordline up 190 ps after sae.**
-Symptom: the wordline fell below 10% of vdd 189 ps after sae's 50% point at tt (split, nominal, stop PMOS 6.3 um).
-Cause: from stop the fall runs through the wlen NOR2 (65 ps), the row gate's PMOS (77 ps) and the row inverter's NMOS (108 ps to 10%), 250 ps in all against 117 ps from detect to sae.
-Fix: the wlen NOR2's NMOS went from 5.04 to 7.56 um, the row gates' PMOS from 1.68 to 2.52 um, the row inverters' NMOS from 4.2 to 5.04 um, and stop was matched to detect. The dummy row follows at 3/8. The wordline is now below 10% 130 ps after sae at tt, with a largest sample of 136 ps (split, 40 samples).
+Symptom: the wordline fell below 10% of vdd 189 ps after sae's 50% point at tt (split, nominal, stop PMOS 6.3 um), and 141 ps once the replica column was extracted with the sizes below, with a worst sample of 150 ps (split, 40 samples).
+Cause: from stop the fall runs through the wlen NOR2 (65 ps), the row gate's PMOS (77 ps) and the row inverter's NMOS (108 ps to 10%), against 117 ps from detect to sae. stop also carried the three enable gates, so it rose 52 ps after detect.
+Fix: the wlen NOR2's NMOS went from 5.04 to 7.56 um, the row gates' PMOS from 1.68 to 2.52 um and the row inverters' NMOS from 4.2 to 5.04 um, stop was matched to detect, and the enable gates moved from stop to detect, which also keeps the enables up until detect has fired. The wordline is now below 10% 97.7 ps after sae at tt on average, with a worst sample of 105 ps (split, 40 samples, make test on commit 2fd4d4d).
 
 **Wordline late at ss.**
 Symptom: the wordline rose 1.46 ns after the clock edge at ss with the two-stage precharge release, no earlier than before it (split, 40 samples).
 Cause: pre_n rose with a 430 ps edge from the NAND3's 3.36 um PMOS, and wlen rises through the NOR2's series PMOS.
-Fix: the pre_n NAND3's PMOS went to 5.04 um, which brought the wordline to 1.36 ns and the access time to 2.37 ns at ss (critical_path at the five corners, nominal). wlen still rises 250 to 600 ps after pre_n has passed vdd - 0.4 V, because the wordline waits for pre_high.
+Fix: the pre_n NAND3's PMOS went to 5.04 um, which brought the wordline to 1.36 ns and the access time to 2.45 ns at ss (critical_path, make test on commit 2fd4d4d). wlen still rises 254 to 594 ps after pre_n has passed vdd - 0.4 V, because the wordline waits for pre_high and wlen rises through the NOR2's series PMOS.
 
 **Detector level below 0.45 of vdd at ss and sf.**
-Symptom: the dummy bitline stood at 0.41 of vdd at ss and 0.37 at sf when detect reached 50%, against at least 0.45 (split, 40 samples).
+Symptom: the dummy bitline stood at 0.412 of vdd at ss and 0.375 at sf when detect reached 50%, against at least 0.45 (split, 40 samples, make test on commit 2fd4d4d).
 Cause: the detector's output rises through its PMOS, and the kit's sf corner has slow PMOS at -40 C while the units, all NMOS, are fast there. The dummy bitline falls at about 9 mV/ps at sf while detect takes 60 to 90 ps to follow. The PMOS's threshold also adds its process and temperature shifts at sf (slow, cold) and fs (fast, hot), so raising the level at sf raises it twice as much at fs.
 Fix: none that holds. The attempts are in section 7, and the row stays in signoff/pending with its figure. The split ratio, which the level serves, is met.
 
+**Mode-01 split at 0.70 of mode 00.**
+Symptom: test_modes at tt gave an early ratio of 0.702 against at most 0.70 (schematic replica column).
+Cause: in mode 01 all six units' pass gates form a channel over their grounded sources, so the dummy wordline, driven at the units' 3/8 share of a row driver, carried more than its share and sagged. T fell only from 279 to 185 ps for three times the units.
+Fix: the dummy row's NAND2 went to 0.63/1.26 um and its inverter to 2.52/3.36 um. The early ratio is 0.629 (test_modes, make test on commit 2fd4d4d), and in mode 00 the dummy wordline now leads the wordline by 42 to 81 ps.
+
 **Pass gate kept at 1.0 um.**
-The pass gate's length was weighed with the wordline charge beside the bitline slope and T, and no shorter gate was simulated. At 0.6 um the read current rises by about half, and the units' current with it, so T falls for the same C_DBL while t_d does not. T is 2.8 t_d at ss in the design (split, 40 samples, schematic replica column), so a 0.6 um gate would bring it close to the floor of 2 t_d and give t_d, which does not track the cell, a larger share of the split. The wordlines would save about 0.2 pJ of gate charge, and the bitlines, which then fall faster in the 90 to 180 ps that the wordline stays up after sae, would take most of it back (0.95 pJ for bitlines and wordlines together at 1.0 um against 0.92 pJ at 0.6 um, by the arithmetic of the fourth plan's review). TCRIT at sf and at fs -40 C, where a long pass gate slows the write most, is 0.073 and 0.088 of the wordline pulse (tcrit, 40 samples).
+The pass gate's length was weighed with the wordline charge beside the bitline slope and T, and no shorter gate was simulated. At 0.6 um the read current rises by about half, and the units' current with it, so T falls for the same C_DBL while t_d does not. T is 3.4 t_d at ss in the design (split, 40 samples, make test on commit 2fd4d4d), and a 0.6 um gate would bring it to about 2.3 t_d, close to the floor of 2, and give t_d, which does not track the cell, a larger share of the split. The wordlines would save about 0.2 pJ of gate charge, and the bitlines, which then fall faster in the 90 to 180 ps that the wordline stays up after sae, would take most of it back (0.95 pJ for bitlines and wordlines together at 1.0 um against 0.92 pJ at 0.6 um, by the arithmetic of the fourth plan's review). TCRIT at sf and at fs -40 C, where a long pass gate slows the write most, is 0.073 and 0.088 of the wordline pulse (tcrit, 40 samples, make test on commit 2fd4d4d).
 
 **Drawn replica column.**
-The replica column was redrawn with the two detectors as one cell placed twice in the same orientation, each between a substrate tap row and a well tap row, with half of the foot device in each and the halves joined on metal2. Extraction gives both detectors the same coupling to dbl, foot, vss and vdd within 0.1 aF. The extracted dummy bitline carries 19.3 fF of wire to vss, as a bitline does, so T grows from 280 ps on the schematic to 367 ps at tt and the split from 316 to 404 mV (split, nominal). A larger or smaller detector PMOS moves T by under 3%, since its gate adds to C_DBL what its higher threshold takes off the swing (8.4, 6.3 and 11.2 um gave 367, 362 and 375 ps at tt). The split at tt therefore stays above the 200 to 300 mV that the energy budget assumes. Halving it needs N = 4 in mode 00, and then T falls below 2 t_d at ss.
+The replica column was redrawn with the two detectors as one cell placed twice in the same orientation, each between a substrate tap row and a well tap row, with half of the foot device in each and the halves joined on metal2. Extraction gives both detectors the same coupling to dbl, foot, vss and vdd within 0.1 aF. The extracted dummy bitline carries 19.3 fF of wire to vss, as a bitline does, so T grows from 280 ps on the schematic to 367 ps at tt and the split from 316 to 404 mV (split, nominal, enables still on stop). A larger or smaller detector PMOS moves T by under 3%, since its gate adds to C_DBL what its higher threshold takes off the swing (8.4, 6.3 and 11.2 um gave 367, 362 and 375 ps at tt), and a longer NMOS or foot moves it by under 2%. The split at tt, 433 mV in the design, therefore stays above the 200 to 300 mV that the energy budget assumes. Halving it needs N = 4 in mode 00, and then T falls below 2 t_d at ss.
+
+**sae falls 2 ns after the clock.**
+Symptom: in the read at tt of read_energy, sae fell 1.98 ns after clk, with the bitlines restoring the sense amplifiers' latch nodes after that (the read_energy deck of make test on commit 2fd4d4d, run again with more nodes saved).
+Cause: after clk falls, rd_pre_n follows in 257 ps, P1 lifts the dummy bitline past the detectors' threshold in 440 ps, and done_n rises in 575 ps to open the foot, so detect falls only 870 ps after clk. The sae gate's two series PMOS of 0.84 um then take 1.1 ns to lift sae_n against the sae driver's gates.
+Fix: none yet. Wider series PMOS in the sae gate load detect, and t_d at tt is 96.5 ps in the worst sample against 100 ps. At tt sae falls 2.5 ns before the shortest clock low time of 4.5 ns ends. Its fall was not measured at the other corners, where critical_path, with a read following a write, reads every bit correctly. The sae gate and the done latch are left for the sizing of control to its load.
