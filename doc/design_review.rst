@@ -222,7 +222,7 @@ The findings below come from the fourth version of the plan and its review, whic
    * - E4
      - Split ratio: the detector tripped in the dummy bitline's slow tail, at 0.30 of vdd at sf and 0.48 at fs.
      - Two detectors of 8.4/0.35 um LVT PMOS over 0.84/0.15 um LVT NMOS, tripping at 0.375 to 0.646 of vdd. The level of at least 0.45 is not reached at ss and sf.
-     - split row detect_level at every corner (pending at ss and sf, attempts in doc/design_notes.md section 7), stretch row split_at_detect, and the split ratio goal (1.762).
+     - split row detect_level at every corner (pending at ss and sf, attempts in doc/design_notes.md section 7), stretch row split_at_detect, and the split ratio goal (1.758).
    * - E5
      - The dummy wordline carried 20 dummy gates besides the units' pass gates.
      - The dummy gates were removed and the wire scaled to the units' share. The driver is sized for mode 01, where every unit's pass gate forms a channel.

@@ -60,10 +60,10 @@ The figures below come from `signoff run signoff/sram16x16.toml` in `make test` 
 | access_time | critical_path | at most 4.0 ns | 2.45 ns | ss, worst of five corners |
 | access_time_stretch | critical_path | at most 3.0 ns | 2.45 ns | ss, worst of five corners |
 | sense_offset_sigma | sense_offset | at most 8 mV | 5.93 mV | tt, sigma of 40 samples, drawn column |
-| split_mean | split | at least 40 mV | 433.4, 437.8, 525.2, 495.4, 298.1 mV | tt, ss, ff, sf, fs, mean of 40 samples |
+| split_mean | split | at least 40 mV | 432.7, 437.7, 524.7, 495.1, 298.5 mV | tt, ss, ff, sf, fs, mean of 40 samples |
 | split_sigma | split | no limit | 17.3, 25.8, 20.4, 29.3, 13.1 mV | tt, ss, ff, sf, fs, 40 samples |
-| split_margin (goal) | split | at least 40 mV | 355.5, 321.7, 433.3, 363.5, 239.1 mV | tt, ss, ff, sf, fs |
-| split_ratio (goal) | split | at most 2.0 | 1.762 | five corners |
+| split_margin (goal) | split | at least 40 mV | 354.9, 321.8, 433.1, 363.4, 239.6 mV | tt, ss, ff, sf, fs |
+| split_ratio (goal) | split | at most 2.0 | 1.758 | five corners |
 | write_tcrit | tcrit | at most 0.5 | 0.0732 | sf, worst of 40 samples |
 | write_every_sample | tcrit | at least 1 | 1 | sf, every one of 40 samples |
 | write_tcrit_fs (project) | tcrit | at most 0.5 | 0.0875 | fs at -40 C, worst of 40 samples |

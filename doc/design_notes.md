@@ -189,7 +189,8 @@ The fourth design (section 14) ends the read at detect. Its attempts on the spli
 | 7 | Two detectors, detect and stop, each 2.52/0.35 over 0.42/0.15 um | Load on detect | 297, 337, 368, 344, 217 | 0.36, 0.29, 0.34, 0.27, 0.46 | 1.70 |
 | 8 | detect 3.78 um and stop 5.04 um PMOS | PMOS delay at sf | 299, 334, 371, 339, 220 | 0.41, 0.34, 0.40, 0.31, 0.54 | 1.69 |
 | 9 | Both 10.08/0.35 over 0.84/0.15 um | PMOS delay at sf | 334, 363, 418, 373, 242 | 0.52, 0.43, 0.52, 0.39, 0.67 | 1.73 |
-| 10 | Both 8.4/0.35 over 0.84/0.15 um, faster wordline fall (the design) | Wordline after sae | 316, 346, 395, 344, 234 (40 samples) | 0.50, 0.41, 0.49, 0.37, 0.64 (40 samples) | 1.69 |
+| 10 | Both 8.4/0.35 over 0.84/0.15 um, faster wordline fall | Wordline after sae | 316, 346, 395, 344, 234 (40 samples) | 0.50, 0.41, 0.49, 0.37, 0.64 (40 samples) | 1.69 |
+| 11 | As 10 with the dummy row driver sized for mode 01, the enables on detect, and the replica column drawn and extracted (the design) | Mode-01 ratio, wordline after sae | 432.7, 437.7, 524.7, 495.1, 298.5 (40 samples, make test on commit 2fd4d4d) | 0.499, 0.412, 0.488, 0.375, 0.646 (40 samples) | 1.758 |
 
 Other detector forms were run on a scratch deck that is not in the repository: the replica column alone, its dummy wordline driven by the waveform that the split bench recorded at each corner, and detect and stop loaded as in the macro. It gave the split bench's levels within 0.015 for the detector of attempt 8. The forms are listed below.
 
@@ -201,7 +202,7 @@ Other detector forms were run on a scratch deck that is not in the repository: t
 | Standard-threshold PMOS 5.04/0.15 um over LVT 0.42/0.15 um | PMOS delay at sf | 0.37, 0.26, 0.36, 0.25, 0.48 |
 | LVT PMOS 20.16/0.35 um over 1.68/0.15 um | PMOS delay at sf | 0.57, 0.49, 0.56, 0.45, no detect edge at fs |
 
-Every form that rises through a PMOS keeps sf about 0.25 of vdd below fs, and the NMOS forms trip in the dummy bitline's slow tail or follow it down. The level row stays in signoff/pending at 0.37 of vdd at sf. Attempt 10 meets the split ratio at 1.69 (split, 40 samples at each corner, schematic replica column).
+Every form that rises through a PMOS keeps sf about 0.25 of vdd below fs, and the NMOS forms trip in the dummy bitline's slow tail or follow it down. The level row stays in signoff/pending at 0.375 of vdd at sf. Attempt 11, the design, meets the split ratio at 1.758 with every split margin goal (make test on commit 2fd4d4d).
 
 ## 8 Sense amplifier for the longer window
 
