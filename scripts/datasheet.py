@@ -12,6 +12,8 @@ import statistics
 import sys
 from pathlib import Path
 
+import margin
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CORNER_TEXT = {
     "tt": "tt, 1.80 V, 25 C",
@@ -182,7 +184,7 @@ def read_wave(path):
 
 def clock_edge(wave, after=READ_AFTER):
     """First rising 50% crossing of clk after the given time."""
-    times, clock = wave["time"], wave["clk"]
+    clock = wave["clk"]
     if max(clock) <= min(clock):
         raise DatasheetError("clk does not move")
 
@@ -190,14 +192,10 @@ def clock_edge(wave, after=READ_AFTER):
     middle = (min(clock) + max(clock)) / 2
     low = statistics.median(value for value in clock if value < middle)
     high = statistics.median(value for value in clock if value >= middle)
-    half = (low + high) / 2
-    for index in range(len(times) - 1):
-        low, high = clock[index], clock[index + 1]
-        if times[index + 1] > after and low < half <= high:
-            edge = times[index] + (half - low) / (high - low) * (times[index + 1] - times[index])
-            if edge > after:
-                return edge
-    raise DatasheetError(f"clk has no rising edge after {after * 1e9:.1f} ns")
+    try:
+        return margin.crossing(wave["time"], clock, (low + high) / 2, "rise", after=after)
+    except margin.MarginError:
+        raise DatasheetError(f"clk has no rising edge after {after * 1e9:.1f} ns") from None
 
 
 def read_window(wave):

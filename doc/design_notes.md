@@ -366,3 +366,13 @@ The replica column was redrawn with the two detectors as one cell placed twice i
 Symptom: in the read at tt of read_energy, sae fell 1.98 ns after clk, with the bitlines restoring the sense amplifiers' latch nodes after that (the read_energy deck of make test on commit 2fd4d4d, run again with more nodes saved).
 Cause: after clk falls, rd_pre_n follows in 257 ps, P1 lifts the dummy bitline past the detectors' threshold in 440 ps, and done_n rises in 575 ps to open the foot, so detect falls only 870 ps after clk. The sae gate's two series PMOS of 0.84 um then take 1.1 ns to lift sae_n against the sae driver's gates.
 Fix: none yet. Wider series PMOS in the sae gate load detect, and t_d at tt is 96.5 ps in the worst sample against 100 ps. At tt sae falls 2.5 ns before the shortest clock low time of 4.5 ns ends. Its fall was not measured at the other corners, where critical_path, with a read following a write, reads every bit correctly. The sae gate and the done latch are left for the sizing of control to its load.
+
+**New split rows judged at tt alone.**
+Symptom: in make test on commit 2fd4d4d the rows detect_level, dummy_bitline_low and replica_over_sense_delay held 40 values each, all at tt, and detect_level passed under its pending row.
+Cause: a row with samples and no corners key runs at the typical corner only.
+Fix: every such row names its corners. The continuous-integration run of commit 827826a judged detect_level at all five corners (0.369 at sf in the worst sample).
+
+**Narrow detector NMOS shorted done_n in the layout.**
+Symptom: with det_n_w set to 0.42 um in layout/core.tcl the extraction stopped with done_n and vss shorted.
+Cause: not traced. The detector cell was drawn and checked at 0.84 um only.
+Fix: none, since the design keeps 0.84 um. A narrower NMOS needs the cell checked again first.
