@@ -10,7 +10,7 @@ vss   vss 0 0
 * -----------------------------------------------------------------------------
 
 xcolumn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_n wen sae din dout bl blb vdd vdd vss column
++ pre_n wen sae din dout bl blb vdd vdd vdd vdd vss column
 
 vbl   bl    0 {vdd}
 vblb  blb   0 {vdd}
@@ -43,7 +43,7 @@ vwl14 wl14  0 0
 * up. Precharge off and sae low, so the sense amplifier hangs on the bitline
 * through its isolation pair as it does before sense.
 xbitline off off off off off off off off off off off off off off off off
-+ pre_n wen sae din dout_c cbl cblb vdd vdd vss column
++ pre_n wen sae din dout_c cbl cblb vdd vdd vdd vdd vss column
 
 voff  off   0 0
 vcbl  cbl   0 pwl(0 {vdd} 1n {vdd} 3n 0)

@@ -49,7 +49,7 @@ csae      sae      0        {csae}
 * -----------------------------------------------------------------------------
 
 * every row off, precharge off, no write
-xcol      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 sae 0 dout bl blb vdd vdd 0 column
+xcol      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 sae 0 dout bl blb vdd vdd vdd vdd 0 column
 xload     dout 0 0 vdd vdd dout_buf sky130_fd_sc_hd__buf_2
 cdout     dout     0        5f
 

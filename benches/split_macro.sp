@@ -23,7 +23,7 @@ cwire_pre_n pre_n vss 1.15f
 cwire_wen   wen   vss 1.44f
 xprecharge  bl blb pre_n vdd precharge
 xwrite      bl blb din wen vdd vss write_driver
-xsense      bl blb sae dout vdd vss sense_amp
+xsense      bl blb sae dout vdd vdd vdd vss sense_amp
 .ends column_load
 
 .subckt array_split wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen sae din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
@@ -58,7 +58,7 @@ xcol11 wl15 pre_n wen sae din11 dout11 vdd vss column_load
 xcol12 wl15 pre_n wen sae din12 dout12 vdd vss column_load
 xcol13 wl15 pre_n wen sae din13 dout13 vdd vss column_load
 xcol14 wl15 pre_n wen sae din14 dout14 vdd vss column_load
-xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen sae din15 dout15 bl15 blb15 vdd vdd vss column
+xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen sae din15 dout15 bl15 blb15 vdd vdd vdd vdd vss column
 .ends array_split
 
 .subckt core_split clk rst_n cs_l we_l a_l0 a_l1 a_l2 a_l3 din_l0 din_l1 din_l2 din_l3 din_l4 din_l5 din_l6 din_l7 din_l8 din_l9 din_l10 din_l11 din_l12 din_l13 din_l14 din_l15 tm_early tm_late dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 pre_n vdd vss

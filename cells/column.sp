@@ -7,7 +7,7 @@
 .include write_driver.sp
 .include sense_amp.sp
 
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen sae din dout bl blb vdd vdd_sense vss
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen sae din dout bl blb vdd vdd_sense vdd_hold vdd_dout vss
 
 * bit cells, row 15 at the far end from the sense amplifier
 xcell0  bl blb wl0  vdd vss bitcell
@@ -30,7 +30,8 @@ xcell15 bl blb wl15 vdd vss bitcell
 * periphery
 xprecharge  bl blb pre_n vdd precharge
 xwrite      bl blb din wen vdd vss write_driver
-* sense amplifier on its own supply pin, so its read energy can be measured
-xsense      bl blb sae dout vdd_sense vss sense_amp
+* sense latch, output latch and dout driver on supply pins of their own, so
+* their read energy can be measured
+xsense      bl blb sae dout vdd_sense vdd_hold vdd_dout vss sense_amp
 
 .ends column

@@ -173,7 +173,9 @@ def initial_states(prefix, separator, full_columns, word=WORD):
 
 def latch_pair(instance, separator, value):
     high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
-    return f".ic v({instance}{separator}hold)={high} v({instance}{separator}hold_b)={low}"
+    # the sense latch's outputs start precharged, as sae low leaves them
+    return (f".ic v({instance}{separator}hold)={high} v({instance}{separator}hold_b)={low}\n"
+            f".ic v({instance}{separator}out_t)={{vdd}} v({instance}{separator}out_c)={{vdd}}")
 
 
 def column_states(separator, row=READ_ROW):

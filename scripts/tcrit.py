@@ -259,7 +259,7 @@ def deck(header, netlist, vdd, separator=".", bitcell=None):
         "",
         "* decoder and column under test, dwl carrying the decoder's own load",
         f"xdecoder a0 a1 a2 a3 wlen rd {words} dwl vdd vss row_decoder",
-        f"xcolumn {words} pre_n wen sae din dout bl blb vdd vdd vss column",
+        f"xcolumn {words} pre_n wen sae din dout bl blb vdd vdd vdd vdd vss column",
         "",
         "* wordline load of the other 15 columns, their cells and lumped wire",
         f"cwire {WORDLINE} vss {WIRE_CAP}",

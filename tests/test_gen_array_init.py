@@ -18,7 +18,8 @@ def test_drawn_columns_use_flat_names():
     assert "xsram.xcore.xarray.xcol0.xsense_hold_b" in nodes
     assert not any(re.search(r"xcell\d+\.|xsense\.", node) for node in nodes)
     assert not any("xreplica" in node for node in nodes)
-    assert len(nodes) == 2 * (256 + 16)
+    assert "xsram.xcore.xarray.xcol0.xsense_out_t" in nodes
+    assert len(nodes) == 2 * (256 + 16 + 16)
 
 
 def test_schematic_keeps_dotted_names_and_dummy_cells():
@@ -26,7 +27,8 @@ def test_schematic_keeps_dotted_names_and_dummy_cells():
     nodes = ic_nodes(lines)
     assert "xcore.xarray.xcol3.xcell7.qb" in nodes
     assert "xcore.xreplica.xdummy15.q" in nodes
-    assert len(nodes) == 2 * (256 + 16 + 16)
+    assert "xcore.xarray.xcol3.xsense.out_c" in nodes
+    assert len(nodes) == 2 * (256 + 16 + 16 + 16)
 
 
 def test_split_bench_mixes_load_and_drawn_columns():
@@ -36,7 +38,7 @@ def test_split_bench_mixes_load_and_drawn_columns():
     assert "xsram.xcore.xarray.xcol15.xcell15_q" in nodes
     assert "xsram.xcore.xarray.xcol15.xsense_hold" in nodes
     assert "xsram.xcore.xarray.xcol14.xcell0.q" not in nodes
-    assert len(nodes) == 2 * (15 + 16 + 16)
+    assert len(nodes) == 2 * (15 + 16 + 16 + 16)
 
 
 def test_pattern_sets_even_and_odd_cells():
@@ -45,3 +47,9 @@ def test_pattern_sets_even_and_odd_cells():
     odd = next(line for line in lines if "xcol0.xcell1_q)" in line)
     assert even == ".ic v(x.xarray.xcol0.xcell0_q)=0 v(x.xarray.xcol0.xcell0_qb)={vdd}"
     assert odd == ".ic v(x.xarray.xcol0.xcell1_q)={vdd} v(x.xarray.xcol0.xcell1_qb)=0"
+
+
+def test_sense_outputs_start_precharged():
+    lines = gen_array_init.init_lines("x", 0, split=False, drawn=False)
+    line = next(line for line in lines if "xcol4.xsense.out_t" in line)
+    assert line == ".ic v(x.xarray.xcol4.xsense.out_t)={vdd} v(x.xarray.xcol4.xsense.out_c)={vdd}"

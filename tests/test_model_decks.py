@@ -82,7 +82,8 @@ def test_drawn_columns_start_with_the_word_and_dout_inverse():
     assert ".ic v(xsram.xcore.xarray.xcol14.xcell14_q)=0 v(xsram.xcore.xarray.xcol14.xcell14_qb)={vdd}" in text
     # dout15 starts at 0, so its latch holds 0
     assert ".ic v(xsram.xcore.xarray.xcol15.xsense_hold)=0 v(xsram.xcore.xarray.xcol15.xsense_hold_b)={vdd}" in text
-    assert text.count(".ic") == 16 * 16 + 16
+    assert ".ic v(xsram.xcore.xarray.xcol15.xsense_out_t)={vdd} v(xsram.xcore.xarray.xcol15.xsense_out_c)={vdd}" in text
+    assert text.count(".ic") == 16 * 16 + 16 + 16
 
 
 def test_load_columns_keep_schematic_names():

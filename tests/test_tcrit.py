@@ -403,8 +403,8 @@ def test_deck_ports_of_decoder_and_column():
     words = " ".join(f"wl{row}" for row in range(16))
     assert re.search(r"^vrd\s+rd\s+0\s+0$", text, re.MULTILINE)
     assert f"xdecoder a0 a1 a2 a3 wlen rd {words} dwl vdd vss row_decoder" in text
-    # vdd_sense sits between vdd and vss
-    assert f"xcolumn {words} pre_n wen sae din dout bl blb vdd vdd vss column" in text
+    # vdd_sense, vdd_hold and vdd_dout sit between vdd and vss
+    assert f"xcolumn {words} pre_n wen sae din dout bl blb vdd vdd vdd vdd vss column" in text
 
 
 def test_deck_for_an_extracted_column():
