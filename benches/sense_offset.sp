@@ -23,9 +23,8 @@ vsup      vdd      0        {vdd}
 * Bitlines
 * -----------------------------------------------------------------------------
 
-* The primed latch node, left at ground, pulls its bitline down when sae
-* falls, and the bitline settles through rline with a time constant of
-* about 0.1 ns, so the trial waits 1.7 ns after the sources reach their levels.
+* The bitlines settle through rline with a time constant of about 0.1 ns,
+* and the trial comes 1.7 ns after the sources reach their levels.
 vbl       bl_src   0        pwl(0 {vdd-prime} 0.7n {vdd-prime} 0.9n {vdd-droop+diff/2})
 vblb      blb_src  0        pwl(0 {vdd}       0.7n {vdd}       0.9n {vdd-droop-diff/2})
 rbl       bl_src   bl       {rline}
@@ -61,21 +60,32 @@ cdout     dout     0        5f
 * trial within a fraction of a millivolt of the offset can still leave the
 * output latch short of a rail, so dout counts by which side of vdd/2 it is
 * on. The first decision must have left dout low, and a search with a missed
-* prime, a short run or only one outcome prints nothing.
+* prime, a short run or only one outcome prints nothing. The kick-back is
+* the larger dip of either bitline while sae is high in the last trial.
 .control
-save dout vdd
+save dout vdd bl blb
 let lo    = -0.08
 let hi    = 0.08
 let ones  = 0
 let zeros = 0
 let bad   = 0
 let step  = 0
+let kickback_mv = 0
 while step lt 10
   let trial = (lo + hi)/2
   alterparam diff = $&trial
   reset
   tran 10p 3.9n
   meas tran vprime find v(dout) at=2.6n
+  meas tran bl_rest find v(bl) at=2.6n
+  meas tran blb_rest find v(blb) at=2.6n
+  meas tran bl_low min v(bl) from=2.6n to=3.6n
+  meas tran blb_low min v(blb) from=2.6n to=3.6n
+  let kick = bl_rest - bl_low
+  if (blb_rest - blb_low) gt kick
+    let kick = blb_rest - blb_low
+  end
+  let kickback_mv = 1000*kick
   let last = length(time) - 1
   let rail = v(vdd)[last]
   let vout = v(dout)[last]
@@ -99,6 +109,7 @@ end
 if (bad eq 0) & (ones gt 0) & (zeros gt 0)
   let offset_mv = 500*(lo + hi)
   print offset_mv
+  print kickback_mv
 end
 .endc
 
