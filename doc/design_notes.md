@@ -376,3 +376,43 @@ Fix: every such row names its corners. The continuous-integration run of commit 
 Symptom: with det_n_w set to 0.42 um in layout/core.tcl the extraction stopped with done_n and vss shorted.
 Cause: not traced. The detector cell was drawn and checked at 0.84 um only.
 Fix: none, since the design keeps 0.84 um. A narrower NMOS needs the cell checked again first.
+
+## 15 Gate-input sense latch
+
+The fifth design replaces the sense amplifier. The bitlines drive the gates of an nmos input pair under a cross-coupled latch whose outputs (out_t, out_c) are precharged by two pmos on sae, so no latch node is ever restored through a bitline. The internal nodes x_t and x_c are precharged through the latch nmos from the outputs. Two decision flags invert the outputs, set or reset a static latch of two NOR2 gates, and cut the tail through a NOR2 (armed) and a series device once either has fired. The output latch, the dout driver and the latch have supply pins of their own on the column (vdd_hold, vdd_dout, vdd_sense).
+
+The two topologies were compared on a scratch column deck that is not in the repository: the schematic column's cells, precharge and write driver with 17.7 fF of bitline wire, rows 15 and 14 read in turn every 10 ns at tt so that dout toggles in every read, the wordline up 550 ps, sae from a two-stage driver 410 ps after the wordline, and a supply source for each line. Offset came from the sense_offset deck on the same column with 40 samples, and the decision time and kick-back from a 40 mV split held on the bitlines through 3 kohm, no mismatch: sae 50% to dout 50% at ss, and each bitline's largest dip while sae is high at tt, ss and ff. Figures are per column and per read. The comparison is listed below.
+
+| Latch | Input pair | Offset sigma, tt (mV) | Latch and flags (fJ) | Output latch (fJ) | dout (fJ) | Bitline supply, whole read (fJ) | Sum (fJ) | Decision at ss, 40 mV (ps) | Kick-back (mV) |
+|-------|-----------|------------------------|----------------------|-------------------|-----------|---------------------------------|----------|----------------------------|----------------|
+| Present latch, isolated inputs | 3.3/0.3 | 5.93 (drawn, make test on commit 2fd4d4d) | 23.5 | 22.5 | 11.9 | 84.4 | 142.3 | 360 | 1.2 on each bitline |
+| Present latch, isolated inputs | 2.3/0.3 (0.69 um2) | 8.05 | 19.0 | 22.7 | 12.0 | 77.8 | 131.5 | not run | not run |
+| Gate-input latch (kept) | 3.3/0.3 | 6.53 (6.41 ss, 6.28 ff) | 56.3 | 11.1 | 12.2 | 52.5 | 132.1 | 465 | 48 to 111 on each bitline, 1.7 to 2.3 apart |
+
+The present latch at the plan's 0.69 um2 misses the offset limit (8.05 mV), so the comparison is made at the offset that each reaches with a 3.3/0.3 input pair. The gate-input latch draws 10.2 fJ less per column than the present one there (0.16 pJ over 16 columns), and about 32 fJ of bitline charge moves into its own supply line. Its decision is about 100 ps slower at ss. Its kick-back is the common-mode step of the input pair's gates as x_t, x_c and the tail fall, and the differential part stays within 2 mV. It is kept.
+
+**Offset of 22 mV with a standard-threshold latch pair.**
+Symptom: the first gate-input latch (input pair 2.3/0.3, latch nmos 0.84/0.15) gave an offset sigma of 21 to 27 mV over 16 samples at tt, and an input pair of 10/1 did not lower it (scratch offset deck).
+Cause: with the bitlines near vdd the input pair works in triode, so the latch nmos set the branch currents. A 10 mV gate offset in series with one device moved the input offset by 10.1 mV for the input pair and 5.5 mV for the latch nmos, and under 0.2 mV for the load pmos, the flags and the precharge pmos. A minimum nfet_01v8 has a threshold sigma near 28 mV.
+Fix: low-threshold latch nmos (sky130_fd_pr__nfet_01v8_lvt 0.84/0.15), whose share fell to 3.8 mV for 10 mV, and an input pair of 3.3/0.3. Precharging x_t and x_c to vdd through two more pmos did not help (25 mV) and was not kept.
+
+**Tail cut too late to save the tail's swing.**
+Symptom: in the first version the tail and the losing x node reached 0.06 V before armed fell, and the latch's supply took 57.8 fJ a read, of which the armed NOR took 9.4 and the flags 10.9 (scratch column deck, one 0 V source per device group).
+Cause: the decision drives out_t or out_c down through x and the tail, so both are near ground by the time a flag fires. What the cut saves comes later: without it the precharged bitlines turn the input pair fully on while sae stays high, and the winning side's x node is drained too (69.7 fJ without the cut).
+Fix: the cut is kept for that reason, and the tail was made 0.84/0.3 so that the input pair integrates at a lower current. An early cut from a high-threshold flag was not used, because a flag mismatch would then decide a near-balanced latch.
+
+**Slow dout after the flags.**
+Symptom: a 0 reached dout 378 to 463 ps after sae at tt in the scratch read deck, against 232 ps for the present latch.
+Cause: the static output latch raises hold_b through two series pmos of 0.42 um, and the dout driver then falls.
+Fix: none beyond the 0.84 um flag pmos. Widening the NOR pmos to 0.84 um cost 4 fJ a read for 40 ps. The access time at ss is 2.35 ns on the schematic (critical_path), within the stretch row.
+
+**Near-balanced decisions at ss.**
+A split of 50 and 200 uV held through 3 kohm at ss left hold at 1.40 V 950 ps after sae rose, while the winning output was restored by its 0.42 um load pmos, and at the rails (1.615 and 1.619 V) 280 ps after sae fell (scratch decision deck, nominal). The output latch is never left half set, because the flags fall together when sae falls and the NOR pair then holds its last state.
+
+**Bitline split grew without the latch nodes.**
+Symptom: the split at sae on the schematic rose from about 316 to 924 mV at tt (split, nominal, schematic columns).
+Cause: each bitline no longer carries an isolation device and a latch node of about 13 fF, and the input pair's gate adds about 3 fF. The bitline charge per read is the cell current over the wordline time, so the energy does not move with it.
+Fix: none needed. The split ratio and the margins hold (section 16 gives the figures).
+
+**sae driver halved.**
+With the tail and two precharge gates on sae, the sae driver went from 16.8/2.52 um to 8.4/1.26 um. t_d moved from 82 to 88 ps at tt and from 114 to 127 ps at ss, and T/t_d stays at least 2.55 (split, nominal, schematic columns).
