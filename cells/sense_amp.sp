@@ -3,8 +3,8 @@
 * =============================================================================
 
 * The three supplies (latch and flags, output latch, dout driver) are tied
-* together in the macro and kept apart for the read energy bench. Every pmos
-* body is on vdd.
+* together in the macro and kept apart for the read energy bench. Each drawn
+* group has an nwell of its own, so each pmos body is on its group's supply.
 
 .subckt sense_amp bl blb sae dout vdd vdd_hold vdd_dout vss
 
@@ -62,19 +62,19 @@ xarm_pc   armed    zero     arm_mid  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 
 * is low, so a write, which moves only the input pair's gates, cannot reach it.
 xhb_na    hold_b   one      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhb_nb    hold_b   hold     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhb_pa    hb_mid   one      vdd_hold vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhb_pb    hold_b   hold     hb_mid   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhb_pa    hb_mid   one      vdd_hold vdd_hold  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhb_pb    hold_b   hold     hb_mid   vdd_hold  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xh_na     hold     zero     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xh_nb     hold     hold_b   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh_pa     h_mid    zero     vdd_hold vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh_pb     hold     hold_b   h_mid    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh_pa     h_mid    zero     vdd_hold vdd_hold  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh_pb     hold     hold_b   h_mid    vdd_hold  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
 * Output driver
 * -----------------------------------------------------------------------------
 
 * drives one buf_2 input and 5 fF of wire
-xdrv_p    dout     hold_b   vdd_dout vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdrv_p    dout     hold_b   vdd_dout vdd_dout  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv_n    dout     hold_b   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sense_amp

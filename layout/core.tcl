@@ -386,282 +386,328 @@ proc write_driver {left right} {
 # -----------------------------------------------------------------------------
 
 # sizes, follow cells/sense_amp.sp
-set sa {iso 1.26 lat_p 0.42 lat_n 3.3 lat_n_l 0.3 tail 1.2 foot 0.84 set 0.84
-        flag_p 0.84 flag_n 0.42 keep_pt 0.42 keep_nt 0.42 keep_pc 0.64 keep_nc 0.42
-        drv_p 0.84 drv_n 0.42}
+set sa {pre 0.42 load 0.42 latch 0.84 in_w 3.3 in_l 0.3 cut 0.84 tail 0.84 tail_l 0.3
+        flag_p 0.84 flag_n 0.42 nor 0.42 drv_p 0.84 drv_n 0.42}
 
-# A dummy gate tied to its own rail contact, contact on the side given
-proc dummy_tie {xg xc y {dir v}} {
-    pcon $xg $y $dir
-    set h [expr {$dir eq "v" ? 0.165 : 0.085}]
-    rect li [expr {min($xg, $xc) - 0.085}] [expr {$y - $h}] [expr {max($xg, $xc) + 0.085}] [expr {$y + $h}]
+proc lcol {x y1 y2} { rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
+proc m1h {x1 x2 y} { rect m1 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.115}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.115}] }
+proc m2v {x y1 y2} { rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
+proc stub {xg y1 y2 {l 0.15}} { rect poly [expr {$xg - $l/2}] $y1 [expr {$xg + $l/2}] $y2 }
+
+# gate contact at y on a gate of length l, joined to it by poly
+proc gcon {xg yedge y {l 0.15}} {
+    stub $xg $yedge $y $l
+    pcon $xg $y
 }
 
-# The latch is mirrored about x = 0.95, sense on the left and sense_b on the
-# right. Rows run down from the write driver: isolation and load pairs in one
-# nwell, then the input pair, tail, foot, set and reset, and a gate band with
-# the decision flags, the output latch and the dout driver.
+# well and substrate taps, 0.29 by 0.45
+proc tap {type x y} {
+    rect ${type}sd [expr {$x - 0.145}] [expr {$y - 0.225}] [expr {$x + 0.145}] [expr {$y + 0.225}]
+    square ${type}sc $x $y 0.085
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# nwell over a strip of width w at y and its tap at x
+proc well {x1 x2 y w xt} {
+    set h [expr {max($w/2 + 0.18, 0.43)}]
+    rect nwell $x1 [expr {$y - $h}] [expr {$xt + 0.33}] [expr {$y + $h}]
+}
+
+# The latch is mirrored about x = 0.95, the true side (out_t, x_t, bl) on the
+# left. Bands run down from the write driver: output precharge and load pair,
+# lvt latch pair, input pair, cut and tail, then the flags, the armed NOR, the
+# output latch and the dout driver, each gate band a pmos strip over an nmos
+# strip. out_t, out_c, x_t, x_c, one, zero, armed and sae run on m2 lanes on
+# a 0.4 um pitch. sae has a twin lane on the true side, so both out lanes see
+# the same coupling.
 proc sense_amp {} {
     global sa
     dict with sa {}
 
-    # isolation pair, dummies at both ends
-    set t1  -7.25
-    set yc  [expr {$t1 - $iso/2}]
-    set b1  [expr {$t1 - $iso}]
-    set ys  [expr {$t1 + 0.32}]
-    set off [expr {0.17*int(($iso - 0.25)/0.34 + 1e-6)}]
-    foreach x0 {-0.915 0.085 1.085 2.085} {
-        row p $x0 $yc $iso {c 0.15 c}
-    }
-    foreach {xg xc} {-0.55 -0.77 2.45 2.67} {
-        rect poly [expr {$xg - 0.075}] $t1 [expr {$xg + 0.075}] $ys
-        dummy_tie $xg $xc $ys h
-        rect li [expr {$xc - 0.085}] $yc [expr {$xc + 0.085}] $ys
-    }
-
-    # sae contacts and line
-    foreach xg {0.45 1.45} {
-        rect poly [expr {$xg - 0.075}] $t1 [expr {$xg + 0.075}] $ys
-        pcon $xg $ys h
-        mcon $xg $ys
-    }
-    rect m1 -1.3 [expr {$ys - 0.115}] 3.2 [expr {$ys + 0.115}]
-
-    # bitline straps and supply rail
-    foreach {xc xt} {0.23 0.35 1.67 1.55} {
-        mcon $xc [expr {$yc + $off}]
-        rect m1 [expr {min($xc, $xt)}] [expr {$yc + $off - 0.115}] [expr {max($xc, $xt)}] [expr {$yc + $off + 0.115}]
-        via $xt [expr {$yc + $off}]
-    }
-    foreach x {-0.77 -0.33 2.23 2.67} {
-        mcon $x [expr {$yc - $off}]
-    }
-    rect m1 -0.77 [expr {$yc - $off - 0.115}] 2.67 [expr {$yc - $off + 0.115}]
-    via 1.15 [expr {$yc - $off}]
-    set ybl [expr {$yc + $off}]
-    set ysup [expr {$yc - $off}]
-
-    # load pair, dummies sharing the outer vdd contact
-    set t2  [expr {$b1 - 0.47}]
-    set yc  [expr {$t2 - $lat_p/2}]
-    set b2  [expr {$t2 - $lat_p}]
-    foreach x {0.67 1.23} {
-        rect li [expr {$x - 0.085}] $yc [expr {$x + 0.085}] [expr {$t1 - $iso/2}]
-    }
-    row p -0.355 $yc $lat_p {c 0.15 c 0.15 c}
-    row p 1.085 $yc $lat_p {c 0.15 c 0.15 c}
-    foreach x {-0.21 0.23 1.67 2.11 2.675} {
-        mcon $x $yc
-    }
-    rect m1 -0.21 [expr {$yc - 0.115}] 2.675 [expr {$yc + 0.115}]
-    via 1.15 $yc
-    rect nsd 2.55 [expr {$yc - 0.205}] 2.8 [expr {$yc + 0.205}]
-    dcon nsc 2.675 $yc
-    rect nwell -1.095 [expr {$b2 - 0.18}] 3.0 [expr {$t1 + 0.18}]
-
-    # dummy contacts pulled outward, clear of the sense column
-    set yd [expr {$b2 - 0.6}]
-    foreach {xg xp xc} {0.01 -0.07 -0.21 1.89 1.97 2.11} {
-        rect poly [expr {$xg - 0.075}] $yd [expr {$xg + 0.075}] $b2
-        dummy_tie $xp $xc $yd h
-        rect li [expr {$xc - 0.085}] $yd [expr {$xc + 0.085}] $yc
-    }
-
-    # input pair, tail contact on the axis
-    set l   $lat_n_l
-    set t3  [expr {$b2 - 1.57}]
-    set yc  [expr {$t3 - $lat_n/2}]
-    set b3  [expr {$t3 - $lat_n}]
-    set x0  [expr {0.805 - $l - 0.29}]
-    set x   [row n $x0 $yc $lat_n [list c $l c $l c]]
-    set xs  [lindex $x 0]
-    set xsb [lindex $x 4]
-    set xd  [expr {$x0 - 0.85 - $l}]
-    row n $xd $yc $lat_n [list c $l c]
-    row n [expr {1.9 - $xd - 0.58 - $l}] $yc $lat_n [list c $l c]
-
-    # end dummies tied to vss
-    set yd [expr {$b3 - 0.36}]
-    foreach side {0 1} {
-        set xg [expr {$xd + 0.29 + $l/2}]
-        set xc [expr {$xd + 0.145}]
-        set xi [expr {$xd + 0.435 + $l}]
-        if {$side} { foreach v {xg xc xi} { set $v [expr {1.9 - [set $v]}] } }
-        rect poly [expr {$xg - $l/2}] $yd [expr {$xg + $l/2}] $b3
-        dummy_tie $xg $xc $yd
-        rect li [expr {$xc - 0.085}] $yd [expr {$xc + 0.085}] $yc
-        mcon $xc $yc
-        mcon $xi $yc
-    }
-    rect m1 [expr {$xd + 0.145}] [expr {$yc - 0.115}] [expr {1.755 - $xd}] [expr {$yc + 0.115}]
-    via 0.75 $yc
-
-    # cross coupling: poly plates join the load and input gates, one contact
-    # each, strapped in metal1 to the far side at two heights
-    set ya [expr {$b2 - 0.69}]
-    set yb [expr {$b2 - 1.12}]
-    rect poly [expr {min(0.375, 0.805 - $l)}] [expr {$t3 + 0.075}] 0.835 [expr {$b2 - 0.075}]
-    rect poly 1.065 [expr {$t3 + 0.075}] [expr {max(1.525, 1.095 + $l)}] [expr {$b2 - 0.075}]
-    pcon 0.70 $yb
-    pcon 1.20 $ya
-    set yj [expr {$b2 - 0.26}]
-    rect li 0.585 [expr {$yj - 0.085}] 0.755 [expr {$b2 + $lat_p/2}]
-    rect li [expr {$xs - 0.085}] [expr {$yj - 0.085}] 0.755 [expr {$yj + 0.085}]
-    rect li [expr {$xs - 0.085}] $yc [expr {$xs + 0.085}] [expr {$yj + 0.085}]
-    rect li 1.145 [expr {$yj - 0.085}] 1.315 [expr {$b2 + $lat_p/2}]
-    rect li 1.145 [expr {$yj - 0.085}] [expr {$xsb + 0.085}] [expr {$yj + 0.085}]
-    rect li [expr {$xsb - 0.085}] $yc [expr {$xsb + 0.085}] [expr {$yj + 0.085}]
-    mcon $xs $ya
-    mcon 1.20 $ya
-    rect m1 $xs [expr {$ya - 0.115}] 1.20 [expr {$ya + 0.115}]
-    via 0.35 $ya
-    mcon 0.70 $yb
-    mcon $xsb $yb
-    rect m1 0.70 [expr {$yb - 0.115}] $xsb [expr {$yb + 0.115}]
-    via 1.55 $yb
-
-    # tail and foot, two fingers each, sae gates joined between them
-    set wt  [expr {$tail/2}]
-    set wf  [expr {$foot/2}]
-    set t4  [expr {$b3 - 0.47}]
-    set b4  [expr {$t4 - $wt}]
-    set t5  [expr {$b4 - 0.6}]
-    set b5  [expr {$t5 - $wf}]
-    set yg  [expr {($b4 + $t5)/2}]
-    row n 0.365 [expr {$t4 - $wt/2}] $wt {c 0.15 c 0.15 c}
-    row n 0.365 [expr {$t5 - $wf/2}] $wf {c 0.15 c 0.15 c}
-    rect li 0.865 [expr {$t4 - $wt/2}] 1.035 [expr {$t3 - $lat_n/2}]
-    foreach x {0.73 1.17} {
-        rect poly [expr {$x - 0.075}] $b4 [expr {$x + 0.075}] $t5
-    }
-    rect poly 0.655 [expr {$yg - 0.075}] 1.245 [expr {$yg + 0.075}]
-    pcon 0.95 $yg h
-    mcon 0.95 $yg
-    rect m1 -1.3 [expr {$yg - 0.115}] 3.2 [expr {$yg + 0.115}]
-
-    # sae runs down both sides in metal2, so its long-range coupling to the
-    # two sense lanes is equal. A single lane on the left gave 20 mV of
-    # systematic offset after extraction.
-    foreach x {-1.3 3.2} {
-        via $x $yg
-        via $x $ys
-        rect m2 [expr {$x - 0.13}] $yg [expr {$x + 0.13}] $ys
-    }
-
-    # vss straps
-    foreach x {0.51 1.39} {
-        rect li [expr {$x - 0.085}] [expr {$t5 - $wf/2}] [expr {$x + 0.085}] [expr {$t4 - $wt/2}]
-        mcon $x [expr {$t4 - $wt/2}]
-    }
-    rect m1 0.51 [expr {$t4 - $wt/2 - 0.115}] 1.39 [expr {$t4 - $wt/2 + 0.115}]
-    via 0.75 [expr {$t4 - $wt/2}]
-
-    # set and reset on the foot, hold and hold_b to the output latch lanes
-    set t6  [expr {$b5 - 0.47}]
-    set yc  [expr {$t6 - $set/2}]
-    set b6  [expr {$t6 - $set}]
-    row n 0.365 $yc $set {c 0.15 c 0.15 c}
-    rect li 0.865 $yc 1.035 [expr {$t5 - $wf/2}]
-    set yh  [expr {$yc + 0.17*int(($set - 0.25)/0.34 + 1e-6)}]
-    mcon 0.51 $yh
-    rect m1 0.51 [expr {$yh - 0.115}] 3.9 [expr {$yh + 0.115}]
-    via 3.9 $yh
-
-    # hold_b leaves upward in li and runs down beside the rows
-    set yq  [expr {$b5 - 0.3}]
-    rect li 1.305 $yq 1.475 $yc
-    rect li 1.305 [expr {$yq - 0.085}] 3.315 [expr {$yq + 0.085}]
-    set yz  [expr {$b6 - 0.275}]
-    foreach {xg xp} {0.73 0.69 1.17 1.21} {
-        rect poly [expr {$xg - 0.075}] $yz [expr {$xg + 0.075}] $b6
-        pcon $xp $yz
-    }
-
-    # gate band: dout driver, flags, output latch keepers
-    set yv  [expr {$yz - 0.305}]
-    set pt  [expr {$yv - 0.25}]
-    set pb  [expr {$pt - max($flag_p, $keep_pt, $keep_pc, $drv_p)}]
-    set y1  [expr {$pb - 0.32}]
-    set y2  [expr {$y1 - 0.55}]
-    set nt  [expr {$y2 - 0.29}]
-    set nb  [expr {$nt - max($flag_n, $keep_nt, $keep_nc, $drv_n)}]
-    set yt  [expr {$nb - 0.395}]
-
-    # driver, flag pair and keeper pair, each pmos over its nmos
-    foreach {x0 wp wn} [list -0.915 $drv_p $drv_n 0.085 $flag_p $flag_n 1.085 $flag_p $flag_n \
-                             2.085 $keep_pt $keep_nt 3.085 $keep_pc $keep_nc] {
-        set xg [lindex [row p $x0 [expr {$pt - $wp/2}] $wp {c 0.15 c}] 1]
-        row n $x0 [expr {$nt - $wn/2}] $wn {c 0.15 c}
-        rect poly [expr {$xg - 0.075}] $nt [expr {$xg + 0.075}] [expr {$pt - $wp}]
-    }
-
-    # supplies, rails and taps
-    rect nwell -1.535 [expr {$pb - 0.18}] 4.52 [expr {$pt + 0.18}]
-    foreach x {-0.77 0.23 1.67 2.23 3.67} {
-        rect li [expr {$x - 0.085}] [expr {$pt - 0.32}] [expr {$x + 0.085}] $yv
+    # output precharge and load pair, vdd contacts outside
+    set yc    -7.75
+    set top   [expr {$yc + $pre/2}]
+    set bot   [expr {$yc - $pre/2}]
+    set yv    -7.10
+    row p -0.875 $yc $pre {c0.53 0.15 c 0.15 c0.53}
+    row p 1.125 $yc $pre {c0.53 0.15 c 0.15 c0.53}
+    foreach x {-0.61 0.51 1.39 2.51} {
+        lcol $x $yc $yv
         mcon $x $yv
-        rect li [expr {$x - 0.085}] $yt [expr {$x + 0.085}] [expr {$nt - 0.21}]
-        mcon $x $yt
     }
-
-    # output columns, pmos drain to nmos drain
-    foreach x {-0.33 0.67 1.23 2.67 3.23} {
-        rect li [expr {$x - 0.085}] [expr {$nt - 0.2}] [expr {$x + 0.085}] [expr {$pt - 0.2}]
-    }
-
-    rect m1 -0.77 [expr {$yv - 0.115}] 4.21 [expr {$yv + 0.115}]
+    tap n 3.2 $yc
+    lcol 3.2 $yc $yv
+    mcon 3.2 $yv
+    m1h -0.61 3.2 $yv
     via 1.15 $yv
-    rect m1 -0.77 [expr {$yt - 0.115}] 3.67 [expr {$yt + 0.115}]
-    via 0.75 $yt
-    rect nsd 4.085 [expr {$pt - 0.6}] 4.335 $pt
-    square nsc 4.21 [expr {$pt - 0.3}] 0.085
-    rect li 4.125 [expr {$pt - 0.465}] 4.295 $yv
-    mcon 4.21 $yv
-    rect psd -1.42 [expr {$yt - 0.125}] 3.9 [expr {$yt + 0.125}]
-    for {set x -1.21} {$x < 3.8} {set x [expr {$x + 0.44}]} {
-        square psc $x $yt 0.085
-    }
-    rect li -1.375 [expr {$yt - 0.085}] 3.795 [expr {$yt + 0.085}]
-
-    # zero and one up to the reset and set gates
-    rect li 0.585 [expr {$pt - 0.3}] 0.755 $yz
-    rect li 0.585 [expr {$yz - 0.085}] 0.775 [expr {$yz + 0.085}]
-    rect li 1.145 [expr {$pt - 0.3}] 1.315 $yz
-    rect li 1.125 [expr {$yz - 0.085}] 1.315 [expr {$yz + 0.085}]
-
-    # Flag inputs from the sense lanes. The sense_b lane runs on up to ya,
-    # past its via at yb, so both lanes have the same length and neighbours.
-    foreach {xp xl} {0.33 0.35 1.57 1.55} {
-        pcon $xp $y1
-        mcon $xp $y1
-        via $xl $y1
-        rect m2 [expr {$xl - 0.13}] $y1 [expr {$xl + 0.13}] [expr {$ya + 0.16}]
+    well -1.1 3.2 $yc $pre 3.2
+    foreach x {-0.05 1.95} {
+        mcon $x $yc
+        via $x $yc
     }
 
-    # output latch: hold to its gate at y1, hold_b to its gate and the
-    # driver's at y2, the hold lane kept well clear of the sense_b lane
-    rect li 3.145 $yq 3.315 [expr {$pt - 0.2}]
-    pcon -0.67 $y2
-    mcon -0.67 $y2
-    pcon 2.33 $y2
-    mcon 2.33 $y2
-    mcon 3.23 $y2
-    rect m1 -0.67 [expr {$y2 - 0.115}] 3.23 [expr {$y2 + 0.115}]
-    pcon 3.57 $y1
-    mcon 3.57 $y1
-    mcon 2.67 $y1
-    via 3.9 $y1
-    rect m1 2.67 [expr {$y1 - 0.115}] 3.9 [expr {$y1 + 0.115}]
-    rect m2 3.77 $y1 4.03 $yh
+    # cross gates and sae gates below, at three heights
+    set ya   [expr {$bot - 0.35}]
+    set yb   [expr {$ya - 0.46}]
+    set ysae [expr {$yb - 0.46}]
+    set gb   [expr {$bot - 0.13}]
+    gcon 0.17 $gb $ya
+    mcon 0.17 $ya
+    m1h 0.17 1.95 $ya
+    via 1.95 $ya
+    gcon 1.73 $gb $yb
+    mcon 1.73 $yb
+    m1h -0.05 1.73 $yb
+    via -0.05 $yb
+    foreach x {-0.27 2.17} {
+        gcon $x $gb $ysae
+        mcon $x $ysae
+    }
+    rect m1 -1.3 [expr {$ysae - 0.115}] 3.2 [expr {$ysae + 0.115}]
+    pin sae m1 -1.0 $ysae
 
-    # dout
-    set yo [expr {$nt - $drv_n/2}]
-    mcon -0.33 $yo
-    rect m1 -0.475 [expr {$yo - 0.145}] -0.185 [expr {$yo + 0.145}]
-    pin dout m1 -0.33 $yo
-    pin sae m1 -1.0 $ys
-    return [list $ybl $yt $yv $ysup]
+    # lvt latch nmos, out contacts on the out lanes, poly dummies at the ends
+    set t1  [expr {$ysae - 0.52}]
+    set yc  [expr {$t1 - $latch/2}]
+    set bot [expr {$t1 - $latch}]
+    row n -0.635 $yc $latch {c 0.15 c}
+    row n 1.805 $yc $latch {c 0.15 c}
+    foreach xg {-0.27 2.17} {
+        rect nfetlvt [expr {$xg - 0.075}] $bot [expr {$xg + 0.075}] $t1
+    }
+    foreach xg {-0.835 2.735} {
+        stub $xg [expr {$bot - 0.13}] [expr {$t1 + 0.13}]
+    }
+    foreach x {-0.05 1.95} {
+        mcon $x $yc
+        via $x $yc
+    }
+    mcon -0.49 $yc
+    m1h -0.85 -0.49 $yc
+    via -0.85 $yc
+    mcon 2.39 $yc
+    m1h 2.39 2.75 $yc
+    via 2.75 $yc
+    set yxt $yc
+    set na  [expr {$bot - 0.3}]
+    set nb  [expr {$na - 0.46}]
+    gcon -0.27 [expr {$bot - 0.13}] $na
+    mcon -0.27 $na
+    m1h -0.27 1.95 $na
+    via 1.95 $na
+    gcon 2.17 [expr {$bot - 0.13}] $nb
+    mcon 2.17 $nb
+    m1h -0.05 2.17 $nb
+    via -0.05 $nb
+
+    # input pair, tail contact on the axis, gate contacts above
+    set t2  [expr {$nb - 0.9}]
+    set yc  [expr {$t2 - $in_w/2}]
+    set bot [expr {$t2 - $in_w}]
+    set x   [row n 0.215 $yc $in_w [list c $in_l c $in_l c]]
+    foreach xg {0.015 1.885} {
+        stub $xg [expr {$bot - 0.13}] [expr {$t2 + 0.13}]
+    }
+    set ybl [expr {$t2 + 0.3}]
+    foreach {xg xl} {0.655 0.35 1.245 1.55} {
+        gcon $xg [expr {$t2 + 0.13}] $ybl $in_l
+        mcon $xg $ybl
+        m1h $xg $xl $ybl
+        via $xl $ybl
+    }
+    mcon 0.36 $yc
+    m1h -0.85 0.36 $yc
+    via -0.85 $yc
+    m2v -0.85 $yc $yxt
+    mcon 1.54 $yc
+    m1h 1.54 2.75 $yc
+    via 2.75 $yc
+    m2v 2.75 $yc $yxt
+    set ytail $yc
+
+    # cut over tail, sae gate then armed gate below
+    set t3  [expr {$bot - 0.55}]
+    set yc  [expr {$t3 - $cut/2}]
+    set bot [expr {$t3 - $cut}]
+    row n 0.805 $yc $cut [list c 0.15 -0.21 $tail_l c]
+    lcol 0.95 $yc $ytail
+    mcon 1.9 $yc
+    m1h 0.75 2.6 $yc
+    via 0.75 $yc
+    tap p 2.6 $yc
+    mcon 2.6 $yc
+    set ps  [expr {$bot - 0.3}]
+    set pa  [expr {$ps - 0.46}]
+    gcon 1.605 [expr {$bot - 0.13}] $ps $tail_l
+    mcon 1.605 $ps
+    m1h 1.605 2.35 $ps
+    via 2.35 $ps
+    gcon 1.17 [expr {$bot - 0.13}] $pa
+    mcon 1.17 $pa
+    m1h 1.17 1.55 $pa
+    via 1.55 $pa
+    foreach x {-0.45 2.35} {
+        via $x $ysae
+        m2v $x $ps $ysae
+    }
+    set yarmed $pa
+
+    # decision flags, gates on the out lanes
+    set t4  [expr {$pa - 0.95}]
+    set yp  [expr {$t4 - $flag_p/2}]
+    set yn  [expr {$t4 - $flag_p - 0.9 - $flag_n/2}]
+    set yq  [expr {$t4 + 0.35}]
+    foreach x0 {-0.725 1.275} {
+        row p $x0 $yp $flag_p {c0.6 0.15 c0.6}
+        row n $x0 $yn $flag_n {c0.6 0.15 c0.6}
+    }
+    foreach xg {-0.05 1.95} {
+        stub $xg [expr {$yn - $flag_n/2 - 0.13}] $yq
+        pcon $xg $yq
+        mcon $xg $yq
+        rect m1 [expr {$xg - 0.13}] $yq [expr {$xg + 0.13}] [expr {$yq + 0.35}]
+        via $xg [expr {$yq + 0.35}]
+        m2v $xg [expr {$yq + 0.35}] -7.75
+    }
+    set yo [expr {$yn - $flag_n/2 - 0.3}]
+    foreach {x xl} {-0.425 -0.85 2.325 2.75} {
+        lcol $x $yo $yp
+        mcon $x $yo
+        m1h $x $xl $yo
+        via $xl $yo
+    }
+    foreach x {0.325 1.575} {
+        mcon $x $yp
+        mcon $x $yn
+    }
+    m1h -0.725 3.15 $yp
+    via 1.15 $yp
+    tap n 3.15 $yp
+    mcon 3.15 $yp
+    well -0.95 3.15 $yp $flag_p 3.15
+    m1h -0.725 2.6 $yn
+    via 0.75 $yn
+
+    # armed NOR
+    set t5  [expr {$yo - 0.8}]
+    set yp  [expr {$t5 - $nor/2}]
+    set yj  [expr {$t5 - $nor - 0.45}]
+    set yn  [expr {$t5 - $nor - 0.9 - $nor/2}]
+    set yq  [expr {$t5 + 0.35}]
+    row p -0.1 $yp $nor {c0.6 0.15 -0.6 0.15 c0.6}
+    row n -0.1 $yn $nor {c0.6 0.15 c0.6 0.15 c0.6}
+    foreach {xg xl} {0.575 -0.85 1.325 2.75} {
+        stub $xg [expr {$yn - $nor/2 - 0.13}] $yq
+        pcon $xg $yq
+        mcon $xg $yq
+        m1h $xg $xl $yq
+        via $xl $yq
+        rect m1 [expr {$xl - 0.13}] $yq [expr {$xl + 0.13}] $yo
+    }
+    lcol 1.7 $yj $yp
+    rect li 0.865 [expr {$yj - 0.085}] 1.785 [expr {$yj + 0.085}]
+    lcol 0.95 $yn $yj
+    mcon 1.7 $yj
+    m1h 1.55 1.7 $yj
+    via 1.55 $yj
+    m2v 1.55 $yj $yarmed
+    mcon 0.2 $yp
+    m1h -0.1 3.15 $yp
+    via 1.15 $yp
+    tap n 3.15 $yp
+    mcon 3.15 $yp
+    well -0.3 3.15 $yp $nor 3.15
+    set ysense_bottom $yp
+    foreach x {0.2 1.7} {
+        mcon $x $yn
+    }
+    m1h -0.1 2.0 $yn
+    via 0.75 $yn
+
+    # output latch, NOR pair on vdd_hold, hold_b on the left
+    set t6  [expr {$yn - $nor/2 - 1.0}]
+    set yp  [expr {$t6 - $nor/2}]
+    set yj  [expr {$t6 - $nor - 0.45}]
+    set yn  [expr {$t6 - $nor - 0.9 - $nor/2}]
+    set yq  [expr {$t6 + 0.35}]
+    row p -1.09 $yp $nor {c0.53 0.15 -0.53 0.15 c0.53}
+    row n -1.09 $yn $nor {c0.53 0.15 c0.53 0.15 c0.53}
+    row p 1.1 $yp $nor {c0.53 0.15 -0.53 0.15 c0.53}
+    row n 1.1 $yn $nor {c0.53 0.15 c0.53 0.15 c0.53}
+    foreach {xg xl} {-0.485 -0.85 2.385 2.75} {
+        stub $xg [expr {$yn - $nor/2 - 0.13}] $yq
+        pcon $xg $yq
+        mcon $xg $yq
+        m1h $xg $xl $yq
+        via $xl $yq
+    }
+    m2v -0.85 $yq $yo
+    m2v 2.75 $yq $yo
+    foreach xg {0.195 1.705} {
+        stub $xg [expr {$yn - $nor/2 - 0.13}] [expr {$yp + $nor/2 + 0.13}]
+    }
+    foreach {xp xn} {0.535 -0.145 1.365 2.045} {
+        lcol $xp $yj $yp
+        rect li [expr {min($xp, $xn) - 0.085}] [expr {$yj - 0.085}] [expr {max($xp, $xn) + 0.085}] [expr {$yj + 0.085}]
+        lcol $xn $yn $yj
+    }
+    foreach x {-0.825 2.725} {
+        mcon $x $yp
+    }
+    m1h -0.825 3.45 $yp
+    tap n 3.45 $yp
+    mcon 3.45 $yp
+    pin vdd_hold m1 3.1 $yp
+    well -1.27 3.45 $yp $nor 3.45
+    foreach x {-0.825 0.535 1.365 2.725} {
+        mcon $x $yn
+    }
+    m1h -0.825 2.725 $yn
+    via 0.75 $yn
+
+    # cross coupling below the nmos, hold_b on to the dout driver
+    set ca [expr {$yn - $nor/2 - 0.3}]
+    set cb [expr {$ca - 0.46}]
+    set gb [expr {$yn - $nor/2 - 0.13}]
+    lcol -0.145 $ca $yn
+    mcon -0.145 $ca
+    gcon 1.705 $gb $ca
+    mcon 1.705 $ca
+    m1h -0.145 1.705 $ca
+    lcol 2.045 $cb $yn
+    mcon 2.045 $cb
+    gcon 0.195 $gb $cb
+    mcon 0.195 $cb
+    m1h 0.195 2.045 $cb
+
+    # dout driver on vdd_dout
+    set t7  [expr {$cb - 0.9}]
+    set yp  [expr {$t7 - $drv_p/2}]
+    set yn  [expr {$t7 - $drv_p - 0.6 - $drv_n/2}]
+    set yq  [expr {$t7 + 0.35}]
+    row p -0.75 $yp $drv_p {c0.53 0.15 c0.53}
+    row n -0.75 $yn $drv_n {c0.53 0.15 c0.53}
+    stub -0.145 [expr {$yn - $drv_n/2 - 0.13}] $yq
+    pcon -0.145 $yq
+    lcol -0.145 $yq $ca
+    lcol -0.485 $yn $yp
+    set yo [expr {($yp + $yn)/2}]
+    mcon -0.485 $yo
+    rect m1 -0.63 [expr {$yo - 0.145}] -0.34 [expr {$yo + 0.145}]
+    pin dout m1 -0.485 $yo
+    mcon 0.195 $yp
+    m1h 0.195 3.15 $yp
+    tap n 3.15 $yp
+    mcon 3.15 $yp
+    pin vdd_dout m1 2.7 $yp
+    well -0.95 3.15 $yp $drv_p 3.15
+    mcon 0.195 $yn
+    m1h 0.195 3.15 $yn
+    via 0.75 $yn
+    tap p 3.15 $yn
+    mcon 3.15 $yn
+
+    return [list $ybl $yn $ysense_bottom $yv]
 }
 
 # -----------------------------------------------------------------------------
