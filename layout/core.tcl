@@ -424,11 +424,12 @@ proc sense_amp {} {
     global sa
     dict with sa {}
 
-    # output precharge and load pair, vdd contacts outside
-    set yc    -7.75
+    # output precharge and load pair, vdd contacts outside, sae above
+    set yc    -8.05
     set top   [expr {$yc + $pre/2}]
     set bot   [expr {$yc - $pre/2}]
-    set yv    -7.10
+    set yv    [expr {$top + 0.45}]
+    set ysae  [expr {$yv + 0.46}]
     row p -0.875 $yc $pre {c0.53 0.15 c 0.15 c0.53}
     row p 1.125 $yc $pre {c0.53 0.15 c 0.15 c0.53}
     foreach x {-0.61 0.51 1.39 2.51} {
@@ -441,15 +442,20 @@ proc sense_amp {} {
     m1h -0.61 3.2 $yv
     via 1.15 $yv
     well -1.1 3.2 $yc $pre 3.2
+    foreach x {-0.27 2.17} {
+        gcon $x [expr {$top + 0.13}] $ysae
+        mcon $x $ysae
+    }
+    rect m1 -1.3 [expr {$ysae - 0.115}] 3.2 [expr {$ysae + 0.115}]
+    pin sae m1 -1.0 $ysae
     foreach x {-0.05 1.95} {
         mcon $x $yc
         via $x $yc
     }
 
-    # cross gates and sae gates below, at three heights
+    # cross gates below, at two heights
     set ya   [expr {$bot - 0.35}]
     set yb   [expr {$ya - 0.46}]
-    set ysae [expr {$yb - 0.46}]
     set gb   [expr {$bot - 0.13}]
     gcon 0.17 $gb $ya
     mcon 0.17 $ya
@@ -459,15 +465,9 @@ proc sense_amp {} {
     mcon 1.73 $yb
     m1h -0.05 1.73 $yb
     via -0.05 $yb
-    foreach x {-0.27 2.17} {
-        gcon $x $gb $ysae
-        mcon $x $ysae
-    }
-    rect m1 -1.3 [expr {$ysae - 0.115}] 3.2 [expr {$ysae + 0.115}]
-    pin sae m1 -1.0 $ysae
 
     # lvt latch nmos, out contacts on the out lanes, poly dummies at the ends
-    set t1  [expr {$ysae - 0.52}]
+    set t1  [expr {$yb - 0.9}]
     set yc  [expr {$t1 - $latch/2}]
     set bot [expr {$t1 - $latch}]
     row n -0.635 $yc $latch {c 0.15 c}
@@ -500,8 +500,46 @@ proc sense_amp {} {
     m1h -0.05 2.17 $nb
     via -0.05 $nb
 
+    # decision flags next to the latch, so the out lanes stay short
+    set t4  [expr {$nb - 1.2}]
+    set yp  [expr {$t4 - $flag_p/2}]
+    set yn  [expr {$t4 - $flag_p - 0.9 - $flag_n/2}]
+    set yq  [expr {$t4 + 0.35}]
+    foreach x0 {-0.725 1.275} {
+        row p $x0 $yp $flag_p {c0.6 0.15 c0.6}
+        row n $x0 $yn $flag_n {c0.6 0.15 c0.6}
+    }
+    foreach xg {-0.05 1.95} {
+        stub $xg [expr {$yn - $flag_n/2 - 0.13}] $yq
+        pcon $xg $yq
+        mcon $xg $yq
+        rect m1 [expr {$xg - 0.13}] $yq [expr {$xg + 0.13}] [expr {$yq + 0.35}]
+        via $xg [expr {$yq + 0.35}]
+        m2v $xg [expr {$yq + 0.35}] -8.05
+    }
+    set yo [expr {$yn - $flag_n/2 - 0.3}]
+    foreach {x xl} {-0.425 -1.25 2.325 3.15} {
+        lcol $x $yo $yp
+        mcon $x $yo
+        m1h $x $xl $yo
+        via $xl $yo
+    }
+    foreach x {0.325 1.575} {
+        mcon $x $yp
+        mcon $x $yn
+    }
+    m1h -0.725 3.15 $yp
+    via 1.15 $yp
+    tap n 3.15 $yp
+    mcon 3.15 $yp
+    well -0.95 3.15 $yp $flag_p 3.15
+    m1h -0.725 2.6 $yn
+    via 0.75 $yn
+
+    set yflags $yo
+
     # input pair, tail contact on the axis, gate contacts above
-    set t2  [expr {$nb - 0.9}]
+    set t2  [expr {$yo - 0.9}]
     set yc  [expr {$t2 - $in_w/2}]
     set bot [expr {$t2 - $in_w}]
     set x   [row n 0.215 $yc $in_w [list c $in_l c $in_l c]]
@@ -552,57 +590,20 @@ proc sense_amp {} {
     }
     set yarmed $pa
 
-    # decision flags, gates on the out lanes
-    set t4  [expr {$pa - 0.95}]
-    set yp  [expr {$t4 - $flag_p/2}]
-    set yn  [expr {$t4 - $flag_p - 0.9 - $flag_n/2}]
-    set yq  [expr {$t4 + 0.35}]
-    foreach x0 {-0.725 1.275} {
-        row p $x0 $yp $flag_p {c0.6 0.15 c0.6}
-        row n $x0 $yn $flag_n {c0.6 0.15 c0.6}
-    }
-    foreach xg {-0.05 1.95} {
-        stub $xg [expr {$yn - $flag_n/2 - 0.13}] $yq
-        pcon $xg $yq
-        mcon $xg $yq
-        rect m1 [expr {$xg - 0.13}] $yq [expr {$xg + 0.13}] [expr {$yq + 0.35}]
-        via $xg [expr {$yq + 0.35}]
-        m2v $xg [expr {$yq + 0.35}] -7.75
-    }
-    set yo [expr {$yn - $flag_n/2 - 0.3}]
-    foreach {x xl} {-0.425 -0.85 2.325 2.75} {
-        lcol $x $yo $yp
-        mcon $x $yo
-        m1h $x $xl $yo
-        via $xl $yo
-    }
-    foreach x {0.325 1.575} {
-        mcon $x $yp
-        mcon $x $yn
-    }
-    m1h -0.725 3.15 $yp
-    via 1.15 $yp
-    tap n 3.15 $yp
-    mcon 3.15 $yp
-    well -0.95 3.15 $yp $flag_p 3.15
-    m1h -0.725 2.6 $yn
-    via 0.75 $yn
-
     # armed NOR
-    set t5  [expr {$yo - 0.8}]
+    set t5  [expr {$pa - 0.95}]
     set yp  [expr {$t5 - $nor/2}]
     set yj  [expr {$t5 - $nor - 0.45}]
     set yn  [expr {$t5 - $nor - 0.9 - $nor/2}]
     set yq  [expr {$t5 + 0.35}]
     row p -0.1 $yp $nor {c0.6 0.15 -0.6 0.15 c0.6}
     row n -0.1 $yn $nor {c0.6 0.15 c0.6 0.15 c0.6}
-    foreach {xg xl} {0.575 -0.85 1.325 2.75} {
+    foreach {xg xl} {0.575 -1.25 1.325 3.15} {
         stub $xg [expr {$yn - $nor/2 - 0.13}] $yq
         pcon $xg $yq
         mcon $xg $yq
         m1h $xg $xl $yq
         via $xl $yq
-        rect m1 [expr {$xl - 0.13}] $yq [expr {$xl + 0.13}] $yo
     }
     lcol 1.7 $yj $yp
     rect li 0.865 [expr {$yj - 0.085}] 1.785 [expr {$yj + 0.085}]
@@ -634,15 +635,15 @@ proc sense_amp {} {
     row n -1.09 $yn $nor {c0.53 0.15 c0.53 0.15 c0.53}
     row p 1.1 $yp $nor {c0.53 0.15 -0.53 0.15 c0.53}
     row n 1.1 $yn $nor {c0.53 0.15 c0.53 0.15 c0.53}
-    foreach {xg xl} {-0.485 -0.85 2.385 2.75} {
+    foreach {xg xl} {-0.485 -1.25 2.385 3.15} {
         stub $xg [expr {$yn - $nor/2 - 0.13}] $yq
         pcon $xg $yq
         mcon $xg $yq
         m1h $xg $xl $yq
         via $xl $yq
     }
-    m2v -0.85 $yq $yo
-    m2v 2.75 $yq $yo
+    m2v -1.25 $yq $yflags
+    m2v 3.15 $yq $yflags
     foreach xg {0.195 1.705} {
         stub $xg [expr {$yn - $nor/2 - 0.13}] [expr {$yp + $nor/2 + 0.13}]
     }
