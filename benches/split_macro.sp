@@ -15,12 +15,12 @@
 .subckt column_load wl15 pre_n wen sae din dout vdd vss
 xcell15     bl blb wl15 vdd vss bitcell
 * wire of a drawn column from its extraction, and 15 cells' junctions
-cwire_bl    bl    vss 29f
-cwire_blb   blb   vss 29f
+cwire_bl    bl    vss 31.3f
+cwire_blb   blb   vss 31.3f
 cwire_wl15  wl15  vss 0.83f
-cwire_sae   sae   vss 4.05f
+cwire_sae   sae   vss 4.73f
 cwire_pre_n pre_n vss 1.15f
-cwire_wen   wen   vss 1.44f
+cwire_wen   wen   vss 1.41f
 xprecharge  bl blb pre_n vdd precharge
 xwrite      bl blb din wen vdd vss write_driver
 xsense      bl blb sae dout vdd vdd vdd vss sense_amp
