@@ -18,7 +18,7 @@ xcell15     bl blb wl15 vdd vss bitcell
 cwire_bl    bl    vss 31.3f
 cwire_blb   blb   vss 31.3f
 cwire_wl15  wl15  vss 0.83f
-cwire_sae   sae   vss 4.73f
+cwire_sae   sae   vss 7.3f
 cwire_pre_n pre_n vss 1.15f
 cwire_wen   wen   vss 1.41f
 xprecharge  bl blb pre_n vdd precharge

@@ -389,12 +389,6 @@ proc write_driver {left right} {
 set sa {pre 0.42 load 0.42 latch 0.84 in_w 3.3 in_l 0.3 cut 0.84 tail 0.84 tail_l 0.3
         flag_p 0.84 flag_n 0.42 nor 0.42 drv_p 0.84 drv_n 0.42}
 
-proc via2 {x y} {
-    square via2 $x $y 0.14
-    pad m2 $x $y 0.14 0 0.05 v
-    pad m3 $x $y 0.14 0.03 0.03 v
-}
-
 proc lcol {x y1 y2} { rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
 proc m1h {x1 x2 y} { rect m1 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.115}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.115}] }
 proc m2v {x y1 y2} { rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
@@ -424,8 +418,11 @@ proc well {x1 x2 y w xt} {
 # lvt latch pair, input pair, cut and tail, then the flags, the armed NOR, the
 # output latch and the dout driver, each gate band a pmos strip over an nmos
 # strip. out_t, out_c, x_t, x_c, one, zero, armed and sae run on m2 lanes on
-# a 0.4 um pitch. sae runs from its rail above the precharge pair to the tail
-# in metal3 on the axis, so it couples alike into both sides.
+# a 0.4 um pitch. sae reaches the tail on two lanes, one on each side, which
+# couple it alike into both sides. Their coupling into x_t and x_c lifts both
+# as sae rises and keeps the input pair nearer saturation: a single metal3
+# lane on the axis, with 2.6 fF less wire, gave 10.5 mV of offset sigma
+# against 7.7 mV.
 proc sense_amp {} {
     global sa
     dict with sa {}
@@ -590,12 +587,10 @@ proc sense_amp {} {
     mcon 1.17 $pa
     m1h 1.17 1.55 $pa
     via 1.55 $pa
-    via -0.45 $ysae
-    via2 -0.45 $ysae
-    via2 2.35 $ps
-    rect m3 -0.6 [expr {$ysae - 0.15}] 1.1 [expr {$ysae + 0.15}]
-    rect m3 0.8 [expr {$ps - 0.15}] 1.1 [expr {$ysae + 0.15}]
-    rect m3 0.8 [expr {$ps - 0.15}] 2.5 [expr {$ps + 0.15}]
+    foreach x {-0.45 2.35} {
+        via $x $ysae
+        m2v $x $ps $ysae
+    }
     set yarmed $pa
 
     # armed NOR
