@@ -61,9 +61,10 @@ xdone_inv done     done_n   vdd vss inv   wn=0.42 wp=0.84
 * clock high time cannot end it.
 xsae_gate detect done rst_n sae_n vdd vss oai21 wn=5.04 wp=0.84
 * sae and pre_n drivers on their own supply pins, so the read energy of each
-* line can be measured. Each column puts only its tail and two precharge
-* gates on sae, and halving the driver from 16.8 um moved t_d by 6 ps at tt.
-xsae_drv  sae_n    sae      vdd_sae vss inv   wn=1.26 wp=8.4
+* line can be measured. Halving the driver moved t_d by 6 ps at tt on the
+* schematic column, but the drawn column's 7.3 fF of sae wire took t_d at tt
+* past 100 ps, so it stays at 16.8 um.
+xsae_drv  sae_n    sae      vdd_sae vss inv   wn=2.52 wp=16.8
 
 * -----------------------------------------------------------------------------
 * Precharge, off before the rows rise and back after they fall

@@ -58,16 +58,17 @@ xarm_pc   armed    zero     arm_mid  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 
 * Output latch
 * -----------------------------------------------------------------------------
 
-* Two nor gates, set by one and reset by zero. Both flags are low while sae
+* Two nor gates, set by one and reset by zero. Their series pmos are 0.84 um,
+* since a 0 reaches dout only once hold_b has risen through them. Both flags are low while sae
 * is low, so a write, which moves only the input pair's gates, cannot reach it.
 xhb_na    hold_b   one      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhb_nb    hold_b   hold     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhb_pa    hb_mid   one      vdd_hold vdd_hold  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhb_pb    hold_b   hold     hb_mid   vdd_hold  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhb_pa    hb_mid   one      vdd_hold vdd_hold  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhb_pb    hold_b   hold     hb_mid   vdd_hold  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xh_na     hold     zero     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xh_nb     hold     hold_b   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh_pa     h_mid    zero     vdd_hold vdd_hold  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh_pb     hold     hold_b   h_mid    vdd_hold  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh_pa     h_mid    zero     vdd_hold vdd_hold  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh_pb     hold     hold_b   h_mid    vdd_hold  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * -----------------------------------------------------------------------------
 * Output driver

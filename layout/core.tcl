@@ -387,7 +387,7 @@ proc write_driver {left right} {
 
 # sizes, follow cells/sense_amp.sp
 set sa {pre 0.42 load 0.42 latch 0.84 in_w 3.3 in_l 0.3 cut 0.84 tail 0.84 tail_l 0.3
-        flag_p 0.84 flag_n 0.42 nor 0.42 drv_p 0.84 drv_n 0.42}
+        flag_p 0.84 flag_n 0.42 nor 0.42 hold_p 0.84 drv_p 0.84 drv_n 0.42}
 
 proc lcol {x y1 y2} { rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
 proc m1h {x1 x2 y} { rect m1 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.115}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.115}] }
@@ -630,13 +630,13 @@ proc sense_amp {} {
 
     # output latch, NOR pair on vdd_hold, hold_b on the left
     set t6  [expr {$yn - $nor/2 - 1.0}]
-    set yp  [expr {$t6 - $nor/2}]
-    set yj  [expr {$t6 - $nor - 0.45}]
-    set yn  [expr {$t6 - $nor - 0.9 - $nor/2}]
+    set yp  [expr {$t6 - $hold_p/2}]
+    set yj  [expr {$t6 - $hold_p - 0.45}]
+    set yn  [expr {$t6 - $hold_p - 0.9 - $nor/2}]
     set yq  [expr {$t6 + 0.35}]
-    row p -1.09 $yp $nor {c0.53 0.15 -0.53 0.15 c0.53}
+    row p -1.09 $yp $hold_p {c0.53 0.15 -0.53 0.15 c0.53}
     row n -1.09 $yn $nor {c0.53 0.15 c0.53 0.15 c0.53}
-    row p 1.1 $yp $nor {c0.53 0.15 -0.53 0.15 c0.53}
+    row p 1.1 $yp $hold_p {c0.53 0.15 -0.53 0.15 c0.53}
     row n 1.1 $yn $nor {c0.53 0.15 c0.53 0.15 c0.53}
     foreach {xg xl} {-0.485 -1.25 2.385 3.15} {
         stub $xg [expr {$yn - $nor/2 - 0.13}] $yq
@@ -648,7 +648,7 @@ proc sense_amp {} {
     m2v -1.25 $yq $yflags
     m2v 3.15 $yq $yflags
     foreach xg {0.195 1.705} {
-        stub $xg [expr {$yn - $nor/2 - 0.13}] [expr {$yp + $nor/2 + 0.13}]
+        stub $xg [expr {$yn - $nor/2 - 0.13}] [expr {$yp + $hold_p/2 + 0.13}]
     }
     foreach {xp xn} {0.535 -0.145 1.365 2.045} {
         lcol $xp $yj $yp
@@ -662,7 +662,7 @@ proc sense_amp {} {
     tap n 3.45 $yp
     mcon 3.45 $yp
     pin vdd_hold m1 3.1 $yp
-    well -1.27 3.45 $yp $nor 3.45
+    well -1.27 3.45 $yp $hold_p 3.45
     foreach x {-0.825 0.535 1.365 2.725} {
         mcon $x $yn
     }
