@@ -248,6 +248,29 @@ Symptom: the split bench's wordline and sae times were 49 and 82 ps earlier than
 Cause: the load columns of the split bench lacked the drawn column's wire (4.05 fF on sae, 0.83 fF on each wordline, 17.7 fF on each bitline).
 Fix: the load columns carry the extracted wire capacitance. Both times then agree within 7 ps at tt (split and critical_path at tt, nominal).
 
+**Drawn gate-input sense amplifier.**
+The amplifier is drawn as bands under the write driver: the precharge and load pmos, the lvt latch nmos, the flags, the input pair, the cut and tail device, the armed NOR, the output latch and the dout driver, each logic band a pmos strip over an nmos strip with its own nwell and tap. Its signals run on metal2 lanes on a 0.4 um pitch, mirrored about x = 0.95. DRC and LVS pass (signoff run of the core configuration, drc and lvs only).
+
+**Offset of 4.1 and 9.6 mV with no mismatch after extraction.**
+Symptom: the drawn column gave 4.1 mV of offset with no mismatch, and 9.6 mV once the flags were moved up next to the latch (sense_offset, nominal, extracted column, tt).
+Cause: the sae rail ran below the precharge pair, 0.46 um from the metal1 line that carries out_t to the right load gate and 0.92 um from the out_c line, so sae coupled 0.74 fF into out_t and 0.57 fF into out_c (extracted netlist).
+Fix: the sae rail and the precharge gates' contacts moved above the precharge pair, away from both cross lines. The offset with no mismatch is 0.39 to 0.55 mV.
+
+**Offset sigma of 8.8 mV on the drawn column.**
+Symptom: 8.76 mV at tt, 8.01 at ss and 8.72 at ff (sense_offset, 40 samples, extracted column), against 6.5 mV on the schematic.
+Cause: the out lanes ran about 10 um from the latch down to the flags. A scratch run on the schematic amplifier with 2 fF added to each output moved the sigma of 16 samples at tt from 5.9 to 7.1 mV, while 2 fF on x_t and x_c moved it to 5.4 mV.
+Fix: the flags were moved up next to the latch, so the out lanes are short and the x lanes pass the flags instead. The sigma is 7.69, 7.26 and 7.47 mV at tt, ss and ff (sense_offset, 40 samples, extracted column).
+
+**Offset sigma of 10.5 mV with sae on the axis.**
+Symptom: a single metal3 sae lane on the axis in place of the two metal2 side lanes cut the sae wire from 7.3 to 4.7 fF a column but raised the offset sigma at tt to 10.5 mV (sense_offset, 40 samples, extracted column).
+Cause: the side lanes couple about 1.0 fF of sae into each of x_t and x_c. As sae rises they lift both internal nodes, so the input pair starts nearer saturation and its share of the decision grows against the latch nmos.
+Fix: the two side lanes were kept. The column's sae wire stays at 7.3 fF, more than the 4.05 fF of the old drawing, so the sae lane is not shortened.
+
+**Amplifier wire costs more than the latch saved.**
+Symptom: read_energy at tt gave 6.04 pJ with the drawn column against 5.77 pJ before, with the latch and flags at 1.50 pJ against 0.85 pJ on the schematic column, the output latch at 0.34 pJ and sae at 0.67 pJ (read_energy at tt, extracted column and replica column).
+Cause: every switching node of the drawn amplifier carries long lanes. From the extracted netlist, out_t and out_c carry 3.0 to 3.3 fF of wire, x_t and x_c 2.4 fF, one and zero 2.7 and 2.9 fF, armed 1.25 fF and sae 7.3 fF a column. The old drawing was compact around a latch that had fewer nodes.
+Fix: not done. A compact drawing that keeps out, x, the flags and the output latch within a few micrometres is the next step, and the read energy row stays in signoff/pending.
+
 ## 10 Benches and run time
 
 **Reset in a write raced the data latches.**
@@ -412,7 +435,17 @@ A split of 50 and 200 uV held through 3 kohm at ss left hold at 1.40 V 950 ps af
 **Bitline split grew without the latch nodes.**
 Symptom: the split at sae on the schematic rose from about 316 to 924 mV at tt (split, nominal, schematic columns).
 Cause: each bitline no longer carries an isolation device and a latch node of about 13 fF, and the input pair's gate adds about 3 fF. The bitline charge per read is the cell current over the wordline time, so the energy does not move with it.
-Fix: none needed. The split ratio and the margins hold (section 16 gives the figures).
+Fix: none needed. On the drawn column each bitline carries 2.3 fF more wire than before (20.0 fF, the lanes down to the input pair's gates), and the nominal split at tt is 553 mV (split, nominal, extracted columns).
 
-**sae driver halved.**
-With the tail and two precharge gates on sae, the sae driver went from 16.8/2.52 um to 8.4/1.26 um. t_d moved from 82 to 88 ps at tt and from 114 to 127 ps at ss, and T/t_d stays at least 2.55 (split, nominal, schematic columns).
+**sae driver halved, then restored.**
+Symptom: with the tail and two precharge gates on sae the driver was halved to 8.4/1.26 um, which moved t_d only from 82 to 88 ps at tt on the schematic column, but with the drawn column t_d at tt was 108.6 ps against at most 100 (split, nominal, extracted).
+Cause: the drawn column puts 7.3 fF of wire on sae (section 9), more than the 4.05 fF of the old drawing.
+Fix: the driver stays at 16.8/2.52 um, which gives t_d of 95.6, 136, 115, 138 and 61 ps at tt, ss, sf, fs and ff (split, nominal, extracted). An OAI21 with a 2.52 um nmos in place of 5.04 um gave 102.5 ps at tt on the schematic and was not used.
+
+**Dynamic armed node.**
+An armed node precharged by a pmos on sae, in place of the NOR, drew 65.6 fJ a read against 56.3 fJ (scratch read deck), because the precharge pmos fights the flags while they fall after sae. It was not used.
+
+**Slow output on the drawn column.**
+Symptom: the access time at ss was 3.05 ns with the drawn column, over the stretch row's 3.0 ns, with sae to dout 1.06 ns (critical_path at ss, extracted column, output latch pmos 0.42 um, sae driver 8.4 um).
+Cause: the slower sae edge and the wire on one, zero and hold_b, which reach the output latch about 10 um below the flags.
+Fix: the sae driver back at 16.8 um and the output latch's pmos at 0.84 um gave 2.78 ns (critical_path at ss, extracted column).
