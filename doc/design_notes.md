@@ -259,7 +259,7 @@ Fix: the sae rail and the precharge gates' contacts moved above the precharge pa
 **Offset sigma of 8.8 mV on the drawn column.**
 Symptom: 8.76 mV at tt, 8.01 at ss and 8.72 at ff (sense_offset, 40 samples, extracted column), against 6.5 mV on the schematic.
 Cause: the out lanes ran about 10 um from the latch down to the flags. A scratch run on the schematic amplifier with 2 fF added to each output moved the sigma of 16 samples at tt from 5.9 to 7.1 mV, while 2 fF on x_t and x_c moved it to 5.4 mV.
-Fix: the flags were moved up next to the latch, so the out lanes are short and the x lanes pass the flags instead. The sigma is 7.69, 7.26 and 7.47 mV at tt, ss and ff (sense_offset, 40 samples, extracted column).
+Fix: the flags were moved up next to the latch, so the out lanes are short and the x lanes pass the flags instead. The sigma is 7.69, 7.26 and 7.60 mV at tt, ss and ff (sense_offset, 40 samples, extracted column).
 
 **Offset sigma of 10.5 mV with sae on the axis.**
 Symptom: a single metal3 sae lane on the axis in place of the two metal2 side lanes cut the sae wire from 7.3 to 4.7 fF a column but raised the offset sigma at tt to 10.5 mV (sense_offset, 40 samples, extracted column).
