@@ -20,6 +20,7 @@ from ngshared import Session, SimulationError  # noqa: E402
 
 FULL_WIDTH   = 4.5e-9     # clock high time at 100 MHz and 45% duty
 STEPS        = 7
+GUESS_WIDTH  = 0.45e-9    # near the critical wlen width at sf and at fs cold
 EDGE         = 50e-12
 PRE_OFF      = 0.10e-9
 WEN_ON       = 0.20e-9
@@ -118,30 +119,61 @@ def cell_state(q, qb, vdd):
 # Search
 # -----------------------------------------------------------------------------
 
-def bisect(flips, low, high, steps):
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
+def grid_search(flips, cells, guess):
+    """Lowest grid index that flips, where index cells is known to flip and 0 never does.
+
+    The search starts at the guess and widens its stride until the boundary is
+    bracketed, then halves. With flips monotonic in width it lands on the same
+    index as a bisection of 0 to cells, in two trials when the guess is right.
+    """
+    low, high = 0, cells
+    probe, stride = min(max(guess, 1), cells - 1), 1
+
+    if flips(probe):
+        high = probe
+        while probe > low + 1:
+            probe = max(high - stride, low + 1)
+            if not flips(probe):
+                low = probe
+                break
+            high = probe
+            stride *= 2
+    else:
+        low = probe
+        while probe < high - 1:
+            probe = min(low + stride, high - 1)
+            if flips(probe):
+                high = probe
+                break
+            low = probe
+            stride *= 2
+
+    while high - low > 1:
+        middle = (low + high) // 2
         if flips(middle):
             high = middle
         else:
             low = middle
-    return low, high
+    return high
 
 
-def direction_tcrit(trial, full_width, steps):
-    """Wordline width at the shortest wlen pulse found to write, or None."""
+def direction_tcrit(trial, full_width, steps, guess):
+    """Wordline width at the shortest grid pulse found to write, the full pulse's
+    wordline width, and the grid index of that pulse (None when the full pulse fails)."""
     flipped, full_wordline = trial(full_width)
     if not flipped:
-        return None, full_wordline
+        return None, full_wordline, None
 
-    wordline = {full_width: full_wordline}
+    cells = 2 ** steps
+    spacing = full_width / cells
+    wordline = {cells: full_wordline}
 
-    def flips(width):
-        flipped, wordline[width] = trial(width)
+    def flips(index):
+        flipped, wordline[index] = trial(index * spacing)
         return flipped
 
-    _, high = bisect(flips, 0.0, full_width, steps)
-    return wordline[high], full_wordline
+    index = grid_search(flips, cells, guess)
+    return wordline[index], full_wordline, index
 
 
 def figures(pulse, write0, write1):
@@ -366,10 +398,12 @@ def main():
     try:
         session.command(f"source {deck_path}")
         bench = Bench(session, vdd, separator)
+        # the second direction starts where the first one ended
+        guess = round(GUESS_WIDTH / FULL_WIDTH * 2 ** STEPS)
         bench.set_data(1)
-        write1, full1 = direction_tcrit(bench.trial, FULL_WIDTH, STEPS)
+        write1, full1, index = direction_tcrit(bench.trial, FULL_WIDTH, STEPS, guess)
         bench.set_data(0)
-        write0, full0 = direction_tcrit(bench.trial, FULL_WIDTH, STEPS)
+        write0, full0, _ = direction_tcrit(bench.trial, FULL_WIDTH, STEPS, index or guess)
     finally:
         (folder / "ngspice.log").write_text("\n".join(session.log) + "\n")
 

@@ -129,30 +129,61 @@ def test_cell_state_bands():
 # Bisection
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("threshold", [1.234 * NS, 0.1 * NS, 4.4 * NS])
-def test_bisection_finds_threshold_within_one_step(threshold):
+def plain_bisection(flips, cells):
+    low, high = 0, cells
+    while high - low > 1:
+        middle = (low + high) // 2
+        if flips(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+@pytest.mark.parametrize("guess", [1, 13, 64, 127, 128, 500])
+def test_search_lands_where_bisection_does(guess):
+    cells = 2 ** tcrit.STEPS
+    for threshold in range(1, cells + 1):
+        calls = []
+
+        def flips(index):
+            calls.append(index)
+            return index >= threshold
+
+        assert tcrit.grid_search(flips, cells, guess) == threshold
+        assert len(calls) == len(set(calls)) <= 2 * tcrit.STEPS
+        assert cells not in calls
+        assert plain_bisection(flips, cells) == threshold
+
+
+@pytest.mark.parametrize("threshold, guess, trials", [(13, 13, [13, 12]), (14, 13, [13, 14]),
+                                                      (12, 13, [13, 12, 10, 11])])
+def test_search_near_the_guess_is_short(threshold, guess, trials):
     calls = []
 
-    def flips(width):
-        calls.append(width)
-        return width >= threshold
+    def flips(index):
+        calls.append(index)
+        return index >= threshold
 
-    low, high = tcrit.bisect(flips, 0.0, tcrit.FULL_WIDTH, tcrit.STEPS)
-    assert len(calls) == 7
-    assert low < threshold <= high
-    assert high - low == pytest.approx(STEP)
-    assert high - threshold <= STEP
+    assert tcrit.grid_search(flips, 2 ** tcrit.STEPS, guess) == threshold
+    assert calls == trials
 
 
 def test_direction_reports_wordline_width_at_the_boundary():
     offset = 40 * PS
+    calls = []
 
     def trial(width):
+        calls.append(width)
         return width >= 1.234 * NS, width + offset
 
-    found, full = tcrit.direction_tcrit(trial, tcrit.FULL_WIDTH, tcrit.STEPS)
+    found, full, index = tcrit.direction_tcrit(trial, tcrit.FULL_WIDTH, tcrit.STEPS, 13)
     assert full == pytest.approx(tcrit.FULL_WIDTH + offset)
+    assert index == 36
+    assert found == pytest.approx(36 * STEP + offset)
     assert 1.234 * NS + offset <= found <= 1.234 * NS + offset + STEP
+    assert calls[0] == tcrit.FULL_WIDTH
+    assert all(width / STEP == pytest.approx(round(width / STEP)) for width in calls)
 
 
 def test_cell_that_never_flips_is_not_written():
@@ -162,8 +193,8 @@ def test_cell_that_never_flips_is_not_written():
         calls.append(width)
         return False, width + 40 * PS
 
-    found, full = tcrit.direction_tcrit(trial, tcrit.FULL_WIDTH, tcrit.STEPS)
-    assert found is None
+    found, full, index = tcrit.direction_tcrit(trial, tcrit.FULL_WIDTH, tcrit.STEPS, 13)
+    assert found is None and index is None
     assert calls == [tcrit.FULL_WIDTH]
     names = dict(tcrit.figures(full, 0.2 * NS, found))
     assert names["written"] == 0
@@ -323,11 +354,13 @@ def test_both_directions_against_stand_in():
     session = StandIn()
     bench = tcrit.Bench(session, VDD)
     bench.set_data(1)
-    write1, _ = tcrit.direction_tcrit(bench.trial, tcrit.FULL_WIDTH, tcrit.STEPS)
+    write1, _, index = tcrit.direction_tcrit(bench.trial, tcrit.FULL_WIDTH, tcrit.STEPS, 13)
     bench.set_data(0)
-    write0, _ = tcrit.direction_tcrit(bench.trial, tcrit.FULL_WIDTH, tcrit.STEPS)
+    write0, _, _ = tcrit.direction_tcrit(bench.trial, tcrit.FULL_WIDTH, tcrit.STEPS, index)
     assert "reset" in session.commands
-    assert bench.runs == 16
+    assert index == 4
+    # full, 13, 12, 10, 6, 1, 3 and 4 for writing 1, then full, 4 and 3
+    assert bench.runs == 11
     for found in (write0, write1):
         assert 150 * PS <= found <= 150 * PS + STEP
 
