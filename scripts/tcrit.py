@@ -30,6 +30,7 @@ PRE_LAG      = 0.30e-9
 SETTLE       = 0.8e-9
 TSTEP        = 10e-12
 TMAX         = 10e-12     # a 50 ps step moved short wordline widths by 9 ps
+FULL_TMAX    = 25e-12     # moved the full pulse's wordline width by 1.2 ps at most
 HIGH_SHARE   = 0.8
 LOW_SHARE    = 0.2
 ROW          = 15
@@ -267,8 +268,10 @@ def deck(header, netlist, vdd, separator=".", bitcell=None):
         ]
     lines += [
         "",
-        "* KLU ran this deck in 40% less CPU than Sparse, with equal figures",
-        ".option noinit klu",
+        "* KLU ran this deck in 40% less CPU than Sparse, with equal figures. The",
+        "* direct Newton solve of the operating point never converges with the cells",
+        "* held by .ic, so noopiter goes straight to gmin stepping, to the same point.",
+        ".option noinit klu noopiter",
         "",
         ".param data=1",
         "",
@@ -352,7 +355,8 @@ class Bench:
         for name, points in sources.items():
             self.session.command(f"alter @{name}[pwl] = [ {pwl_text(points)} ]")
         self.session.command("destroy all")
-        self.session.command(f"tran {TSTEP:.3e} {stop:.6e} 0 {TMAX:.3e}")
+        step = FULL_TMAX if width >= FULL_WIDTH else TMAX
+        self.session.command(f"tran {TSTEP:.3e} {stop:.6e} 0 {step:.3e}")
         self.runs += 1
 
         times = self.session.vector("time")

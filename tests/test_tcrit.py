@@ -365,6 +365,16 @@ def test_both_directions_against_stand_in():
         assert 150 * PS <= found <= 150 * PS + STEP
 
 
+def test_only_the_full_pulse_takes_the_longer_step():
+    session = StandIn()
+    bench = tcrit.Bench(session, VDD)
+    bench.trial(tcrit.FULL_WIDTH)
+    bench.trial(13 * STEP)
+    steps = [float(command.split()[-1]) for command in session.commands if command.startswith("tran")]
+    assert steps == [pytest.approx(tcrit.FULL_TMAX), pytest.approx(tcrit.TMAX)]
+    assert tcrit.TMAX < tcrit.FULL_TMAX
+
+
 def test_cell_left_between_rails_is_not_written():
     bench = tcrit.Bench(StandIn(stuck=True), VDD)
     flipped, _ = bench.trial(1 * NS)
