@@ -298,6 +298,14 @@ Symptom: split took 61 of the 118 one-thread minutes of the CI run of commit ab0
 Cause: the read came at the second clock edge after an idle cycle, and the 50 ps maximum step set 260 of the 412 time points while the circuit was idle.
 Fix: the read comes at the first edge after reset, the run stops at 8 ns and the maximum step is 250 ps: 12.4 s of CPU a sample at tt over 40 samples (signoff sim, split, tt). The tt split mean moved from 730.2 to 729.9 mV and sigma from 21.5 to 21.9 mV. A load column cut to the front of its sense amplifier saved only 0.8 s of expansion and was not used; the expansion of the kit's device subcircuits, about 6.5 s a run, stays.
 
+**TCRIT search and steps.**
+Symptom: tcrit took 30.1 of the 155.4 one-thread minutes in the continuous-integration run of commit 9e7fe9d on this machine (made while other simulations shared its cores), with 16 transient runs a sample for two directions.
+Cause: each direction bisected 0 to 4.5 ns of wlen in 7 steps from scratch, the full pulse ran at the 10 ps maximum step that short pulses need, and the operating point tried a direct Newton solve that never converges with the cells held by .ic.
+Fix: the search stays on the bisection's grid of 128 widths, starts near 0.45 ns (and the second direction where the first ended), widens its stride until the boundary is bracketed and then halves, so it lands on the index that the bisection would and needs two to four trials when the start is near. The full pulse runs at a 25 ps maximum step, which moved its wordline width by at most 1.2 ps, and noopiter sends the operating point straight to gmin stepping, to the same point. These figures come from runs made while changing the bench, and the tcrit rows of the continuous-integration run of this revision are the ones to compare.
+
+**Critical path step.**
+critical_path runs at a 250 ps maximum step, below the sequencer's 300 ps output delay, in place of 50 ps. Runs made while changing the bench moved the access time by at most 3.4 ps.
+
 ## 11 Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow, with `signoff sim signoff/sram16x16.toml critical_path split sense_offset --corner C --at ... --samples 0` on the extracted column and replica column. critical_path covers the decoder, control, both columns' writes and reads and the order margins, split covers the replica, and sense_offset the drawn column's amplifier. TCRIT was not run at the crossings. The figures are listed below.
