@@ -243,3 +243,45 @@ The findings below come from the fourth version of the plan and its review, whic
      - t_d was 158 ps at tt, and T had to stay at least 2 t_d.
      - The sae gate's NMOS is 5.04 um and the sae driver's PMOS 16.8 um.
      - split rows sense_delay_tt (at most 100 ps, 96.5 ps worst), sense_delay_slow (at most 170 ps at ss and sf, 135.9 ps worst) and replica_over_sense_delay (at least 2.0 at every corner, 3.37 worst).
+
+7 Gate-input sense latch
+========================
+
+The findings below come from the fifth version of the plan and its review. They were fixed in the design as listed, or stay open where the table says so. "CI run" means the continuous-integration run of commit 4feb46f in a fresh clone, with the extracted column and replica column and 40 samples where a row has them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - E2
+     - Read at tt: the sense amplifiers' latch nodes swung rail to rail and were charged again through the bitlines when the isolation devices reopened.
+     - The bitlines drive the gates of the input pair only, and the latch's outputs are precharged by two pmos on sae.
+     - read_energy prints the bitline charge after sae falls (-0.13 pJ in the CI run, against 0.65 pJ before), and sense_offset on the drawn column at tt, ss and ff (6.99, 6.46 and 6.91 mV).
+   * - V1
+     - Read at tt: any latch node restored through the bitlines costs 0.45 to 0.52 pJ at the offset's input pair area.
+     - As E2. The comparison with the present latch cut to the same area is in doc/design_notes.md section 15.
+     - read_energy lines in the CI run; the scratch column comparison in doc/design_notes.md section 15.
+   * - V2
+     - Read at tt: the sae line carried 5.54 fF of amplifier gate and 4.05 fF of drawn wire a column.
+     - sae reaches only the tail and two precharge gates. The drawn column carries 7.3 fF of sae wire on two side lanes, more than before, because a single lane raised the offset sigma to 10.5 mV. Open.
+     - read_energy sae line (0.67 pJ in the CI run, 0.59 pJ before) and stretch row sense_kickback; doc/design_notes.md section 9.
+   * - F2
+     - Read at tt: the output latch's ratioed keeper fought set and reset in every read.
+     - A static latch of two NOR2 gates set and reset by the flags, on its own supply pin.
+     - read_energy output latch line (0.34 pJ in the CI run), and every read row (function_typical, function_corners, test_mode_reads, reset_write_reads).
+   * - F5
+     - CI took 94.6 to 329 one-thread minutes, near CI's limit on a two-core machine.
+     - The tcrit search starts near the expected width on the bisection's grid, and critical_path and the full tcrit pulse run at longer maximum steps. The split bench was not changed, and the target of half is not met.
+     - bench_times in the CI run (155.9 one-thread minutes against 155.4 for commit 9e7fe9d on the same machine, both under load).
+   * - G1
+     - Read at tt: the gate-input latch pays the input pair's channel charge in every read, about 0.39 pJ, unless its flags cut the tail.
+     - The flags cut the tail through a NOR2 and a series device. The cut keeps the winning side's internal node from draining while sae stays high (56.3 against 69.7 fJ a column on the scratch column deck). On the drawn column the latch line is 1.50 pJ, over its 0.40 pJ. Open.
+     - read_energy latch line in the CI run; doc/design_notes.md section 15.
+   * - G3
+     - Read at tt: the sae budget left no room for four latch precharge gates, and pre_n carried about 80 fF.
+     - The internal nodes are precharged through the latch nmos from the outputs, so sae carries two precharge gates and the tail. pre_n was not changed.
+     - read_energy sae and pre_n lines (0.67 and 0.33 pJ in the CI run).

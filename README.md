@@ -51,70 +51,77 @@ The macro has the pins below. The clock runs at up to 100 MHz with a duty cycle 
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/sram16x16.toml` in `make test` on commit 2fd4d4d, and from `signoff run signoff/sram16x16_core.toml` run on its own right after it on the same cells (rows marked core), which ended SIGNOFF PASS. The data column and the replica column are simulated from their extracted layouts (capacitance only), and control, the row decoder and the sequencer from their schematics, the sequencer as the routed kit-cell netlist in read_energy and write_timing and in d_cosim elsewhere. signoff labels such figures "on the schematic", because not every block is drawn. The model, logic and flow figures come from the real-number model, Icarus and OpenROAD. Rows that are not met stand in signoff/pending with their reason. In that run the rows detect_level and dummy_bitline_low, and three stretch rows on the split bench, were judged at tt alone, since they did not yet name their corners. Their figures at the other corners below are read from the same run's split logs, and the configuration now names all five corners. Because detect_level passed at tt under its pending row, that run ended SIGNOFF FAIL. The continuous-integration run of the commit that carries these notes is the one that judges all five corners.
+The figures below come from the continuous-integration run of commit 4feb46f (a fresh clone, `bash .ci/run` with an empty HOME), in which `signoff run signoff/sram16x16.toml` ended SIGNOFF OPEN with read_energy, sense_energy and detect_level on signoff/pending, and `signoff run signoff/sram16x16_core.toml` ended SIGNOFF PASS (rows marked core). The data column and the replica column are simulated from their extracted layouts (capacitance only), and control, the row decoder and the sequencer from their schematics, the sequencer as the routed kit-cell netlist in read_energy and write_timing and in d_cosim elsewhere. signoff labels such figures "on the schematic", because not every block is drawn. The model, logic and flow figures come from the real-number model, Icarus and OpenROAD. Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Bench | Limit | Figure | Where |
 |-----|-------|-------|--------|-------|
 | function_typical | typical | at least 512 bit | 512 bit | tt |
 | function_corners | critical_path | at least 32 bit | 32 bit | every corner |
-| access_time | critical_path | at most 4.0 ns | 2.45 ns | ss, worst of five corners |
-| access_time_stretch | critical_path | at most 3.0 ns | 2.45 ns | ss, worst of five corners |
-| sense_offset_sigma | sense_offset | at most 8 mV | 5.93 mV | tt, sigma of 40 samples, drawn column |
-| split_mean | split | at least 40 mV | 432.7, 437.7, 524.7, 495.1, 298.5 mV | tt, ss, ff, sf, fs, mean of 40 samples |
-| split_sigma | split | no limit | 17.3, 25.8, 20.4, 29.3, 13.1 mV | tt, ss, ff, sf, fs, 40 samples |
-| split_margin (goal) | split | at least 40 mV | 354.9, 321.8, 433.1, 363.4, 239.6 mV | tt, ss, ff, sf, fs |
-| split_ratio (goal) | split | at most 2.0 | 1.758 | five corners |
-| write_tcrit | tcrit | at most 0.5 | 0.0732 | sf, worst of 40 samples |
+| access_time | critical_path | at most 4.0 ns | 2.78 ns | ss, worst of five corners |
+| access_time_stretch | critical_path | at most 3.0 ns | 2.78 ns | ss, worst of five corners |
+| sense_offset_sigma | sense_offset | at most 8 mV | 6.99 mV | tt, sigma of 40 samples, drawn column |
+| split_mean | split | at least 40 mV | 552.5, 530.8, 656.3, 579.0, 392.2 mV | tt, ss, ff, sf, fs, mean of 40 samples |
+| split_sigma | split | no limit | 23.0, 31.1, 26.1, 33.8, 18.3 mV | tt, ss, ff, sf, fs, 40 samples |
+| split_margin (goal) | split | at least 40 mV | 449.0, 391.1, 538.8, 427.0, 309.8 mV | tt, ss, ff, sf, fs |
+| split_ratio (goal) | split | at most 2.0 | 1.673 | five corners |
+| write_tcrit | tcrit | at most 0.5 | 0.0718 | sf, worst of 40 samples |
 | write_every_sample | tcrit | at least 1 | 1 | sf, every one of 40 samples |
-| write_tcrit_fs (project) | tcrit | at most 0.5 | 0.0875 | fs at -40 C, worst of 40 samples |
+| write_tcrit_fs (project) | tcrit | at most 0.5 | 0.0859 | fs at -40 C, worst of 40 samples |
 | write_every_sample_fs (project) | tcrit | at least 1 | 1 | fs at -40 C, every one of 40 samples |
-| read_energy | read_energy | at most 3 pJ | 5.77 pJ | tt; not met |
-| early_split_ratio | test_modes | 0.40 to 0.70 | 0.629 | tt |
-| late_split_ratio (project) | test_modes | at least 1.3 | 2.93 | tt |
+| read_energy | read_energy | at most 3 pJ | 6.04 pJ | tt; not met |
+| sense_energy (project) | read_energy | at most 1.0 pJ | 2.59 pJ | tt; not met |
+| early_split_ratio | test_modes | 0.40 to 0.70 | 0.483 | tt |
+| late_split_ratio (project) | test_modes | at least 1.3 | 1.69 | tt |
 | test_mode_reads (project) | test_modes | at least 80 bit | 80 bit | tt |
-| order_wordline (project) | critical_path | at least 0 ns | 0.205 ns | ff, worst of five corners |
-| order_sense (project) | critical_path | at least 0 ns | 0.425 ns | ff, worst of five corners |
+| order_wordline (project) | critical_path | at least 0 ns | 0.204 ns | ff, worst of five corners |
+| order_sense (project) | critical_path | at least 0 ns | 0.423 ns | ff, worst of five corners |
 | precharge_release (project) | critical_path | at least 0 ps | 254 ps | ff, worst of five corners |
-| wordline_after_sense (project) | split | at most 150 ps | 105 ps | tt, worst of 40 samples |
+| wordline_after_sense (project) | split | at most 150 ps | 103 ps | tt, worst of 40 samples |
 | dummy_bitline_low (project) | split | at least -0.05 V | 0.473 V | sf, worst of five corners and 40 samples |
-| detect_level (project) | split | at least 0.45 | 0.499, 0.412, 0.488, 0.375, 0.646 | tt, ss, ff, sf, fs, mean of 40 samples; not met at ss and sf |
-| sense_delay_tt (project) | split | at most 100 ps | 96.5 ps | tt, worst of 40 samples |
-| sense_delay_slow (project) | split | at most 170 ps | 135.9 ps | ss, worst of ss and sf, 40 samples each |
-| replica_over_sense_delay (project) | split | at least 2.0 | 3.37 | ss, worst of five corners and 40 samples |
-| long_write_sense (project) | long_write | at most 0.1 | 0.0018 | fs, clk high for 20 us |
+| detect_level (project) | split | at least 0.45 | 0.499, 0.412, 0.488, 0.375, 0.646 | tt, ss, ff, sf, fs, mean of 40 samples (0.369 worst, sf); not met at ss and sf |
+| sense_delay_tt (project) | split | at most 100 ps | 96.6 ps | tt, worst of 40 samples |
+| sense_delay_slow (project) | split | at most 170 ps | 136.8 ps | ss, worst of ss and sf, 40 samples each |
+| replica_over_sense_delay (project) | split | at least 2.0 | 3.35 | ss, worst of five corners and 40 samples |
+| long_write_sense (project) | long_write | at most 0.1 | 0.0013 | fs, clk high for 20 us |
 | reset_write_reads (project) | reset_write | at least 64 bit | 64 bit | tt |
 | setup_hold_reads (project) | write_timing | at least 64 bit | 64 bit | ss and ff, inputs valid from 1.490 ns before to 0.590 ns after each edge |
-| model_agreement | model | at most 10% | 1.87, 2.04, 1.27, 1.12, 3.19% | tt, ss, ff, sf, fs, model against transistors |
+| model_agreement | model | at most 10% | 1.60, 1.68, 0.94, 0.75, 2.66% | tt, ss, ff, sf, fs, model against transistors |
 | logic_checks, logic_failures | logic | at least 100, at most 0 | 144, 0 | Icarus, self-checking bench around the model |
 | logic_reset | logic | at most 0 | 0 | Icarus, sequencer outputs after reset |
 | flow_setup_slack, flow_hold_slack | flow | at least 0 ns | 0.000, 0.413 ns | OpenROAD, worst of slow and fast with a 5% derate |
 | flow_route_violations | flow | at most 0 | 0 | OpenROAD, after detailed routing |
 | faults | | each caught | 3 of 3 | predecode_literal, test_mode_decode and unit_enable_copy |
-| sense_offset_sigma_column (core) | sense_offset | at most 8 mV | 5.93 mV | tt, sigma of 40 samples, drawn column |
+| sense_offset_sigma_column (core) | sense_offset | at most 8 mV | 6.99, 6.46, 6.91 mV | tt, ss, ff, sigma of 40 samples, drawn column |
+| sense_kickback (core) | sense_offset | no limit | 64.9, 49.0, 101.7 mV | tt, ss, ff, larger bitline dip while sae is high, 3 kohm source, mean of 40 samples |
 | replica_delay_spread (core) | replica_delay | at most 0.013 | 0.0071, 0.0077, 0.0061 | tt, ss, ff, sigma over mean of 40 samples, drawn replica column |
 | replica_delay_mean (core) | replica_delay | no limit | 387.7, 459.2, 263.8 ps | tt, ss, ff, mean of 40 samples, dwl to detect |
-| drc, lvs, pex (core) | | zero errors, match | passed | column (566.3 um2) and replica_column (494.0 um2) |
+| drc, lvs, pex (core) | | zero errors, match | passed | column (615.3 um2) and replica_column (494.0 um2) |
 | faults (core) | | each caught | 1 of 1 | sense_strap_contact |
 
-The setup slack of 0.000 ns is that of the latches' time borrowing, which OpenSTA reports at zero. In the split bench T, from the dummy wordline to detect, is 387, 463, 262, 420 and 495 ps at tt, ss, ff, sf and fs, and t_d, from detect to sae at 25% of vdd, 95.5, 135, 61.1, 113 and 138 ps (means of 40 samples). The dummy wordline rises 42 to 81 ps before the wordline (means at each corner), because its driver is sized for the heavier load of mode 01. The wordline falls below 10% of vdd 64 to 135 ps after sae's 50% point over the corners, and the dummy bitline stops at 0.48 V (sf) to 0.81 V (fs).
+The setup slack of 0.000 ns is that of the latches' time borrowing, which OpenSTA reports at zero. In the split bench the nominal runs of the same revision give T/t_d of 4.0, 3.4, 3.7, 3.6 and 4.3 at tt, ss, sf, fs and ff, and the dummy wordline leads the wordline by 42 to 81 ps (means at each corner), because its driver is sized for the heavier load of mode 01.
 
-The read energy of 5.77 pJ breaks down by supply branch as below, against the per-block budget of 2.75 pJ in the architecture's fourth version (read_energy at tt in the same run; pJ per read). wlen's driver sits on the control branch.
+The sense amplifier takes the bitlines on the gates of its input pair, so the split at sense enable is larger than before (each bitline lost the isolation device and latch node it carried) while the bitline charge, set by the cell current over the wordline time, is not. The read energy of 6.04 pJ breaks down by supply as below, against the ledger of the architecture's fifth version (read_energy at tt in the same run; pJ per read). wlen's driver sits on the control line.
 
-| Branch | Energy (pJ) | Budget (pJ) |
-|--------|-------------|-------------|
-| Bitlines (cells, precharge, write drivers) | 1.25 (0.60 before sae falls, 0.65 after) | 0.40 |
-| Sense amplifiers, output latches and dout | 1.24 | 0.85 |
-| Wordline, dummy wordline and decoder | 0.54 | 0.55 |
-| sae line | 0.59 | 0.35 |
-| Control (clock buffer, wlen, done latch, enables) | 0.95 | 0.20 |
-| Sequencer (routed kit cells) | 0.48 | 0.20 |
-| Dummy bitline, its units and the detectors | 0.39 | 0.08 |
-| pre_n line | 0.32 | 0.12 |
-| **Total** | **5.77** | **2.75** |
+| Line | Energy (pJ) | Ledger (pJ) |
+|------|-------------|-------------|
+| Bitlines before sae falls (cells, precharge, write drivers) | 0.76 | 0.55 |
+| Bitlines after sae falls | -0.13 | 0.03 |
+| Sense latch and decision flags | 1.50 | 0.40 |
+| Output latch | 0.34 | 0.12 |
+| dout drivers | 0.21 | 0.20 |
+| sae line | 0.67 | 0.20 |
+| Control (clock buffer, wlen, done latch, enables, wen) | 0.95 | 0.35 |
+| Wordline, dummy wordline and decoder | 0.54 | 0.42 |
+| Sequencer (routed kit cells) | 0.48 | 0.18 |
+| Dummy bitline, its units and the detectors | 0.39 | 0.20 |
+| pre_n line | 0.33 | 0.24 |
+| **Total** | **6.04** | **2.89** |
 
-The bitline charge after sae falls is the restore of the sense amplifiers' latch nodes through the bitlines. sae falls 1.98 ns after the clock does (the read_energy deck of that run at tt, run again with detect, the dummy bitline and done_n saved), which doc/design_notes.md section 14 explains.
+The five sense lines (latch and flags, output latch, dout drivers, bitlines after sae falls and sae) come to 2.59 pJ against 2.48 pJ with the previous amplifier, and to 1.28 pJ when the column is simulated as a schematic. The bitlines give charge back after sae falls, because the input pair's gates couple the reset of the latch's internal nodes onto them, and the same charge was drawn while the latch decided. The drawn amplifier's wire is what the schematic lacks (doc/design_notes.md section 9).
 
-The write critical time is found by a bisection of the wordline pulse with 7 steps, so it reads high by up to one step (35 ps of wlen). The run of `make test` took about 52 minutes on this machine's 8 cores, with 329 one-thread minutes over 339 runs (split 140, tcrit 96, typical 23, critical_path 20, model 17). The machine runs a single split bench in 34 s, and the same bench on commit 413a639 in 36 s, against 13 s a run in the CI run of commit f016366, so the machine, not the design, sets the longer time.
+The write critical time is found on a grid of 128 wlen widths with 7 bisection steps' resolution, so it reads high by up to one step (35 ps of wlen). The run of `make test` took 1807 s on this machine's 8 cores, with 155.9 one-thread minutes over 339 runs (split 79.6, tcrit 19.6, typical 12.9, model 12.4, critical_path 9.9), as scripts/bench_times.py printed them. A fresh-clone run of commit 9e7fe9d on the same machine earlier the same day took 155.4 one-thread minutes (split 83.4, tcrit 30.1, typical 14.6). Both ran while other simulations shared the cores, and bench_times sums each run folder's wall time, so both figures carry that load. The target of half the figure of commit 9e7fe9d is not met.
+
+doc/datasheet.md still gives the figures of commit 2fd4d4d. `make datasheet` on this run stops with "row sense_offset_sigma_column has 3 values, not one", because the datasheet writer expects one value for the drawn column's offset row, which now names tt, ss and ff.
 
 ## 4 Use
 
