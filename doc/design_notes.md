@@ -176,6 +176,7 @@ The attempts on read energy (at most 3.0 pJ at tt) are listed below.
 | 2 | Replica from wlen, pass gate 1.0 um, sense amplifier resized (isolation 1.26 um, output driver halved), sae, pre_n and wlen drivers halved | 4.36 schematic, 5.68 extracted | read_energy at tt |
 | 3 | As 2 with wlen dropped by a NOR2 on detect and row gates with 1.68 um PMOS | 5.67 extracted | read_energy at tt |
 | 4 | Read ended at detect (section 14): stop drops wlen through one NOR2, detect removes the enables, dummy wordline load cut to the units, two-stage precharge release. Aimed at the bitline and wordline lines (E1, E3, E5) | 5.77 extracted: bitlines 1.25 (1.72 before), decoder 0.54 (0.73), control 0.95 (0.65), dummy bitline and detectors 0.39 (0.31) | read_energy at tt, make test on commit 2fd4d4d |
+| 5 | Gate-input sense latch with tail cut, static output latch, sae driver at 16.8 um (section 15). Aimed at the bitline restore, output latch and sae lines (E2, F2, G1) | 6.04 extracted: bitlines 0.63 (0.76 before and -0.13 after sae falls), latch and flags 1.50, output latch 0.34, dout 0.21, sae 0.67; 4.33 with the schematic column | read_energy at tt, continuous-integration run of commit 4feb46f |
 
 Attempt 4 is the design. The bitline and decoder lines fell by 0.66 pJ, and control rose by 0.30 pJ. Its larger gates (the wlen NOR2, the row gates' 2.52 um PMOS on wlen, and the sae gate sized for t_d) are the likely cause, but they were not measured one by one. Before attempt 4, meeting the row needed a shorter wordline time than the replica allows while its T stays several times t_d, and a sense amplifier whose latch nodes are not restored through the bitlines.
 
