@@ -408,7 +408,7 @@ proc tap {type x y} {
 }
 
 # nwell over a strip of width w at y and its tap at x
-proc well {x1 x2 y w xt} {
+proc well {x1 y w xt} {
     set h [expr {max($w/2 + 0.18, 0.43)}]
     rect nwell $x1 [expr {$y - $h}] [expr {$xt + 0.33}] [expr {$y + $h}]
 }
@@ -444,7 +444,7 @@ proc sense_amp {} {
     mcon 3.2 $yv
     m1h -0.61 3.2 $yv
     via 1.15 $yv
-    well -1.1 3.2 $yc $pre 3.2
+    well -1.1 $yc $pre 3.2
     foreach x {-0.27 2.17} {
         gcon $x [expr {$top + 0.13}] $ysae
         mcon $x $ysae
@@ -535,7 +535,7 @@ proc sense_amp {} {
     via 1.15 $yp
     tap n 3.15 $yp
     mcon 3.15 $yp
-    well -0.95 3.15 $yp $flag_p 3.15
+    well -0.95 $yp $flag_p 3.15
     m1h -0.725 2.6 $yn
     via 0.75 $yn
 
@@ -620,7 +620,7 @@ proc sense_amp {} {
     via 1.15 $yp
     tap n 3.15 $yp
     mcon 3.15 $yp
-    well -0.3 3.15 $yp $nor 3.15
+    well -0.3 $yp $nor 3.15
     set ysense_bottom $yp
     foreach x {0.2 1.7} {
         mcon $x $yn
@@ -662,7 +662,7 @@ proc sense_amp {} {
     tap n 3.45 $yp
     mcon 3.45 $yp
     pin vdd_hold m1 3.1 $yp
-    well -1.27 3.45 $yp $hold_p 3.45
+    well -1.27 $yp $hold_p 3.45
     foreach x {-0.825 0.535 1.365 2.725} {
         mcon $x $yn
     }
@@ -704,7 +704,7 @@ proc sense_amp {} {
     tap n 3.15 $yp
     mcon 3.15 $yp
     pin vdd_dout m1 2.7 $yp
-    well -0.95 3.15 $yp $drv_p 3.15
+    well -0.95 $yp $drv_p 3.15
     mcon 0.195 $yn
     m1h 0.195 3.15 $yn
     via 0.75 $yn

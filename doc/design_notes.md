@@ -267,6 +267,9 @@ Symptom: a single metal3 sae lane on the axis in place of the two metal2 side la
 Cause: the side lanes couple about 1.0 fF of sae into each of x_t and x_c. As sae rises they lift both internal nodes, so the input pair starts nearer saturation and its share of the decision grows against the latch nmos.
 Fix: the two side lanes were kept. The column's sae wire stays at 7.3 fF, more than the 4.05 fF of the old drawing, so the sae lane is not shortened.
 
+**Offset sigma depends on the draw.**
+A second drawing of the amplifier, made alongside this one and not kept (sae contacted once on the axis, 2.22 fF of sae wire, 9.6 mV of sigma at tt), showed that 40 samples leave about 2 mV of spread in the figure. On the schematic column, samples 1 to 40 give 6.53 mV and samples 41 to 80 give 8.88 mV at tt (sense_offset, schematic column). The row uses the fixed seeds of samples 1 to 40, so the continuous-integration figures repeat exactly (6.99, 6.46 and 6.91 mV at tt, ss and ff), but the amplifier itself sits near the 8 mV limit, and a larger input pair or latch pair is the margin that a compact drawing should come with.
+
 **Amplifier wire costs more than the latch saved.**
 Symptom: read_energy at tt gave 6.04 pJ with the drawn column against 5.77 pJ before, with the latch and flags at 1.50 pJ against 0.85 pJ on the schematic column, the output latch at 0.34 pJ and sae at 0.67 pJ (read_energy at tt, extracted column and replica column).
 Cause: every switching node of the drawn amplifier carries long lanes. From the extracted netlist, out_t and out_c carry 3.0 to 3.3 fF of wire, x_t and x_c 2.4 fF, one and zero 2.7 and 2.9 fF, armed 1.25 fF and sae 7.3 fF a column. The old drawing was compact around a latch that had fewer nodes.
