@@ -20,8 +20,7 @@ xsram clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
 
 .control
 save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd xsram.pre_n xsram.xcore.wlen xsram.xcore.wen xsram.xcore.sae xsram.xcore.wl14 xsram.xcore.wl15 xsram.xcore.dwl xsram.xcore.xarray.bl15 xsram.xcore.xarray.blb15
-* Steps up to 250 ps, below the sequencer's 300 ps output delay, moved the
-* access time by 3.4 ps at most against 50 ps.
+* Steps up to 250 ps moved the access time by 3.4 ps at most against 50 ps.
 tran 50p 42n 0 250p uic
 wrdata dout.txt clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 

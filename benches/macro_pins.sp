@@ -36,4 +36,4 @@ rd14  d14_src d14   100
 rd15  d15_src d15   100
 
 * dout loads
-.include $ROOT/benches/dout_loads.sp
+.include dout_loads.sp

@@ -36,4 +36,4 @@ xd14_drv  d14_src  vss vss vdd_pins vdd_pins d14   sky130_fd_sc_hd__buf_1
 xd15_drv  d15_src  vss vss vdd_pins vdd_pins d15   sky130_fd_sc_hd__buf_1
 
 * dout loads
-.include $ROOT/benches/dout_loads.sp
+.include dout_loads.sp

@@ -21,8 +21,6 @@ xsram clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
 .control
 save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 
-* The maximum step is kept below the sequencer's 300 ps output delay, so
-* d_cosim never has to cut back a step that ngspice has already taken.
 option vntol=1e-4
 tran 50p 330n 0 250p uic
 wrdata dout.txt clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15

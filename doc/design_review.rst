@@ -197,6 +197,10 @@ The cases below were found in runs of the sequencer, its flow and the model benc
      - The first model bench took C_DBL from the measured replica delay, so its T equalled the transistors' T by construction and a fault in the unit enables moved the model with it.
      - C_BL, C_DBL and the unit current come from their own block runs (ramps with every wordline or unit off, and a DC sweep of the units), and the units' current follows the dummy wordline's rise.
      - model_agreement at every corner, and the planted fault on the en2 gate, which the row must fail (CI run).
+   * - Q5
+     - Inputs moving while the latches were open: two input groups in one analog step made d_cosim drop the first group's outputs.
+     - Each input change ends a step, and the model's delay is 1 ps.
+     - cosim_window at every corner.
 
 6 Read ended at detect
 ======================
