@@ -348,7 +348,7 @@ Fix: the tree is built for pre_n alone (CTS_ARGS), and the outputs have no port 
 **d_cosim view lost accesses at fs.**
 Symptom: with every pin valid only inside its setup and hold window and driven through a kit buf_1, the d_cosim view read 32 of 64 bits at fs (cosim_window, signoff sim at fs) and 64 at tt. At the failing edges cs_l stayed low while cs was high at the pin. The rising pins crossed 7.9 ps before the falling ones, and only the falling group reached the latch outputs. A scratch deck of the view alone, two pin groups per cycle at skews of 0 to 500 ps, lost 40 of 100 cycles at fs and 11 at tt.
 Cause: d_cosim's code model queues input changes and runs the co-simulation once per analog step. With its delay (300 ps) above the maximum step (250 ps) it posts a group's outputs at once, and a second group in the same step posts again, which clears the change flags that the first posting set. Its own copy of the outputs then holds the lost values, so they never leave it. ngspice processes every event up to the end of the next step before taking it, so groups a few picoseconds apart share a step. Every other bench moved the pins while the latches were closed.
-Fix: a dac_bridge on the model's inputs sets a breakpoint at every input change, so each group ends a step of its own. The model's delay is 1 ps, its least, so a group that still shares a step (one closer to the step's start than ngspice's least breakpoint spacing) makes d_cosim cut the step and replay the later inputs. The sequencer's 310 ps now sits in the input bridges, which leaves the view's timing as it was. cosim_window then read 64 of 64 bits at all five corners, and the scratch deck lost no cycle at any corner.
+Fix: a dac_bridge on the model's inputs sets a breakpoint at every input change, so each group ends a step of its own. The model's delay is 1 ps, its least, so a group that still shares a step (one closer to the step's start than ngspice's least breakpoint spacing) makes d_cosim cut the step and replay the later inputs. The sequencer's 310 ps now sits in the input bridges, which leaves the view's timing as it was. cosim_window then read 64 of 64 bits at all five corners, and the scratch deck lost no cycle at any corner. The extra breakpoints cost typical 807 s of CPU against 755 s before (signoff sim at tt, one run each, on this machine), and it still read 512 of 512 bits.
 
 ## 13 Real-number model
 
