@@ -289,3 +289,7 @@ The findings below come from the fifth version of the plan and its review. They 
      - Read at tt: the sae budget left no room for four latch precharge gates, and pre_n carried about 80 fF.
      - The internal nodes are precharged through the latch nmos from the outputs, so sae carries two precharge gates and the tail. pre_n was not changed.
      - read_energy sae and pre_n lines (0.67 and 0.33 pJ in the CI run).
+   * - O1
+     - Read at fs with the bitlines floating: offset sigma 9.83 mV over 120 samples.
+     - Latch nmos 1.68/0.15 and input pair 3.3/0.5.
+     - sense_offset_read and sense_offset_read_corners at every corner.

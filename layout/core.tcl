@@ -386,7 +386,7 @@ proc write_driver {left right} {
 # -----------------------------------------------------------------------------
 
 # sizes, follow cells/sense_amp.sp
-set sa {pre 0.42 load 0.42 latch 0.84 in_w 3.3 in_l 0.3 cut 0.84 tail 0.84 tail_l 0.3
+set sa {pre 0.42 load 0.42 latch 1.68 in_w 3.3 in_l 0.5 cut 0.84 tail 0.84 tail_l 0.3
         flag_p 0.84 flag_n 0.42 nor 0.42 hold_p 0.84 drv_p 0.84 drv_n 0.42}
 
 proc lcol {x y1 y2} { rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
@@ -492,7 +492,7 @@ proc sense_amp {} {
     m1h 2.39 2.75 $yc
     via 2.75 $yc
     set yxt $yc
-    set na  [expr {$bot - 0.3}]
+    set na  [expr {$bot - 0.35}]
     set nb  [expr {$na - 0.46}]
     gcon -0.27 [expr {$bot - 0.13}] $na
     mcon -0.27 $na
@@ -545,23 +545,23 @@ proc sense_amp {} {
     set t2  [expr {$yo - 0.9}]
     set yc  [expr {$t2 - $in_w/2}]
     set bot [expr {$t2 - $in_w}]
-    set x   [row n 0.215 $yc $in_w [list c $in_l c $in_l c]]
-    foreach xg {0.015 1.885} {
+    lassign [row n [expr {0.515 - $in_l}] $yc $in_w [list c $in_l c $in_l c]] xd_t xg_t xs xg_c xd_c
+    foreach xg [list [expr {$xd_t - 0.345}] [expr {$xd_c + 0.345}]] {
         stub $xg [expr {$bot - 0.13}] [expr {$t2 + 0.13}]
     }
     set ybl [expr {$t2 + 0.3}]
-    foreach {xg xl} {0.655 0.35 1.245 1.55} {
+    foreach {xg xl} [list $xg_t 0.35 $xg_c 1.55] {
         gcon $xg [expr {$t2 + 0.13}] $ybl $in_l
         mcon $xg $ybl
         m1h $xg $xl $ybl
         via $xl $ybl
     }
-    mcon 0.36 $yc
-    m1h -0.85 0.36 $yc
+    mcon $xd_t $yc
+    m1h -0.85 $xd_t $yc
     via -0.85 $yc
     m2v -0.85 $yc $yxt
-    mcon 1.54 $yc
-    m1h 1.54 2.75 $yc
+    mcon $xd_c $yc
+    m1h $xd_c 2.75 $yc
     via 2.75 $yc
     m2v 2.75 $yc $yxt
     set ytail $yc

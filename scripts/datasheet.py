@@ -235,6 +235,26 @@ def access_rows(rows):
     return [(corner, value_at(rows, "access_time", corner)) for corner in CORNERS]
 
 
+# the read's offset rows, which share the five corners between them
+OFFSET_ROWS = ("sense_offset_read", "sense_offset_read_corners")
+
+
+def offset_rows(rows):
+    """Offset sigma in a read at each corner, with its sample count."""
+    result = []
+    for corner in CORNERS:
+        found = [entry for name in OFFSET_ROWS for entry in rows.get(name, [])
+                 if entry[0].split(",")[0].split()[0] == corner]
+        if len(found) != 1:
+            raise DatasheetError(f"the offset rows have {len(found)} values at {corner}, not one")
+        where, value = found[0][:2]
+        match = re.search(r"\bsigma of (\d+) samples\b", where)
+        if match is None:
+            raise DatasheetError(f"the offset at {corner} is not a sigma of samples: {where!r}")
+        result.append((corner, value, int(match.group(1))))
+    return result
+
+
 # -----------------------------------------------------------------------------
 # Plots
 # -----------------------------------------------------------------------------
@@ -317,7 +337,8 @@ def document(macro, core, statuses, core_statuses, pending, run_name, plots, rac
     access = access_rows(macro)
     worst_access, worst_where = worst(macro, "access_time", largest=True)
     energy = value_at(macro, "read_energy")
-    offset = value_at(core, "sense_offset_sigma_column")
+    offsets = offset_rows(macro)
+    offset_corner, offset, offset_samples = max(offsets, key=lambda row: row[1])
     tcrit_sf, tcrit_sf_where = worst(macro, "write_tcrit", largest=True)
     tcrit_fs, tcrit_fs_where = worst(macro, "write_tcrit_fs", largest=True)
     margin = min(row[3] for row in splits)
@@ -356,7 +377,8 @@ def document(macro, core, statuses, core_statuses, pending, run_name, plots, rac
             ("Read energy per access", f"{energy:.2f} pJ", "tt, checkerboard row"),
             ("Bitline split at sense enable, mean less 4.5 sigma", f"{margin:.0f} mV", "worst of five corners, 40 samples each"),
             ("Mean split, largest over smallest", f"{ratio:.3f}", "five corners"),
-            ("Sense amplifier offset sigma", f"{offset:.2f} mV", "tt, 40 samples, drawn column"),
+            ("Sense amplifier offset sigma, in a read", f"{offset:.2f} mV",
+             f"worst of five corners ({offset_corner}, {offset_samples} samples), bitlines floating, extracted column"),
             ("Write critical time over the wordline pulse", f"{tcrit_sf:.3f}", f"sf, 1.62 V, -40 C ({tcrit_sf_where})"),
         ]),
         "",
@@ -441,8 +463,16 @@ def document(macro, core, statuses, core_statuses, pending, run_name, plots, rac
             ("Write critical time over the wordline pulse", f"{tcrit_sf:.4f}", f"{tcrit_sf_where}, worst of 40 samples"),
             ("Write critical time over the wordline pulse", f"{tcrit_fs:.4f}", f"{tcrit_fs_where}, worst of 40 samples"),
             ("sae peak in a 20 us write, over vdd", f"{value_at(macro, 'long_write_sense'):.4f}", "fs, 1.62 V, 125 C"),
-            ("Sense amplifier offset sigma", f"{offset:.2f} mV", "tt, 40 samples, extracted column"),
         ]),
+        "",
+        "The sense amplifier's input offset is measured as a read presents it. The bitlines are released "
+        "by the column's own precharge and float, a current pulls one of them as a cell would while the "
+        "other stays at vdd, and sae comes from the control block's gate and driver under the other "
+        "columns' load. The offset is the bitline split at sae's 50% point where the decision turns, and "
+        f"its sigma on the extracted column is given below ({source}).",
+        "",
+        table(["Corner", "Offset sigma (mV)", "Samples"],
+              [(CORNER_TEXT[corner], f"{value:.2f}", samples) for corner, value, samples in offsets]),
         "",
         "## 6 Test modes",
         "",

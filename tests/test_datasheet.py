@@ -38,6 +38,34 @@ def test_worst_in_both_orders():
         assert datasheet.worst(rows, "write_tcrit", largest=False) == (0.05, "sf sample 2")
 
 
+def test_offset_at_every_corner_with_its_samples():
+    rows = {row[0]: row[1:] for row in datasheet.offset_rows(macro_rows())}
+    assert rows["tt"] == (pytest.approx(6.1), 120)
+    assert rows["ss"] == (pytest.approx(7.4), 40)
+    assert rows["fs"] == (pytest.approx(6.2), 120)
+
+
+def test_offset_worst_in_both_orders():
+    for order in (1, -1):
+        rows = macro_rows()
+        rows["sense_offset_read"] = [("tt, sigma of 120 samples", 9.5, "mV", "layout"),
+                                     ("fs, sigma of 120 samples", 6.2, "mV", "layout")][::order]
+        offsets = datasheet.offset_rows(rows)
+        assert max(offsets, key=lambda row: row[1])[0] == "tt"
+
+
+def test_offset_missing_or_garbled_fails():
+    rows = macro_rows()
+    del rows["sense_offset_read_corners"]
+    with pytest.raises(datasheet.DatasheetError, match="0 values at ss"):
+        datasheet.offset_rows(rows)
+    rows = macro_rows()
+    rows["sense_offset_read"] = [("tt, mean of 120 samples", 6.1, "mV", "layout"),
+                                 ("fs, sigma of 120 samples", 6.2, "mV", "layout")]
+    with pytest.raises(datasheet.DatasheetError, match="not a sigma of samples"):
+        datasheet.offset_rows(rows)
+
+
 def test_statuses_are_counted():
     counts = datasheet.read_statuses(CASES / "datasheet_macro" / "spec" / "table.md")
     assert counts == {"met": 1, "missed": 1, "measured": 1, "not measured": 1}
@@ -59,6 +87,8 @@ def test_document_names_its_run_and_sections(tmp_path):
     assert (tmp_path / "datasheet_split.png").stat().st_size > 1000
     assert (tmp_path / "datasheet_access.png").stat().st_size > 1000
     assert "| fs, 1.62 V, 125 C | 3.70 |" in text
+    assert "| ss, 1.62 V, -40 C | 7.40 | 40 |" in text
+    assert "| Sense amplifier offset sigma, in a read | 7.40 mV | worst of five corners (ss, 40 samples)" in text
     assert "| flow_hold_slack | 0.41 | at least 0 ns |" in text
     assert "make margin, the statistical path-race margin, was not run" in text
 

@@ -466,3 +466,29 @@ An armed node precharged by a pmos on sae, in place of the NOR, drew 65.6 fJ a r
 Symptom: the access time at ss was 3.05 ns with the drawn column, over the stretch row's 3.0 ns, with sae to dout 1.06 ns (critical_path at ss, extracted column, output latch pmos 0.42 um, sae driver 8.4 um).
 Cause: the slower sae edge and the wire on one, zero and hold_b, which reach the output latch about 10 um below the flags.
 Fix: the sae driver back at 16.8 um and the output latch's pmos at 0.84 um gave 2.78 ns (critical_path at ss, extracted column).
+
+## 16 Sense offset in a read
+
+The offset bench held both bitlines through 3 kohm at a common mode 50 mV below vdd. In a read the reference bitline stays at vdd, both bitlines float once the precharge lets go (the release lifts them about 45 mV above vdd at tt), and the latch's fall couples back onto them through the input pair. The bench now presents that condition (benches/sense_offset.sp), and the figures below come from it. Sigmas of 120 samples are split into groups of 40 where given, since a 40-sample sigma moves by about 11% with the seeds.
+
+**Offset above 8 mV with the bitlines floating.**
+Symptom: on the drawn column the offset sigma was 9.83 mV at fs and 7.23 mV at tt over 120 samples, and 10.28, 7.97 and 6.98 mV at ss, ff and sf over 40 (signoff sim of sense_offset at each corner), against 6.99 mV at tt in the held bench (continuous-integration run of commit 4feb46f).
+Cause: a 10 mV gate offset in series with one device (schematic column, no mismatch, tt) moved the read's offset by 13.4 mV for the input pair, 3.8 mV for the low-threshold latch nmos and under 0.1 mV for the load and precharge pmos. The input pair's share is above one because the floating bitlines follow the latch's differential fall through its gates, so the split at sae's 50% point overstates what the latch sees. Forty single-device samples gave threshold sigmas of 5.1 mV for nfet_01v8 3.3/0.3 and 17.7 mV for nfet_01v8_lvt 0.84/0.15, so the two pairs set about equal shares.
+Fix: latch nmos 1.68/0.15 and input pair 3.3/0.5. The attempts are listed below (sigma in mV, schematic column unless marked drawn, 120 samples at tt and fs and 40 at ss unless marked).
+
+| Attempt | Aimed at | tt | fs | ss |
+|---------|----------|----|----|----|
+| Present design, 0.84/0.15 latch, 3.3/0.3 input | | 7.23 drawn | 9.83 drawn, 12.94 | 10.28 drawn, 15.71 |
+| Input pair 5.0/0.3 | input pair share | | 14.40 | 20.27 |
+| Input pair 2.5/0.3 with latch 1.68/0.15 | kick-back through the input pair | | 9.30 | 9.89 |
+| Latch 1.68/0.15 | latch pair share | | 7.96; 7.76 drawn | 8.73; 8.48 drawn |
+| Latch 1.68/0.15, input 3.3/0.5 (kept) | input pair share at ss, where it rose to 1.13 times its own offset | 5.47; 6.15 drawn (6.75, 6.61, 5.08) | 5.64; 6.23 drawn (6.79, 6.72, 5.17) | 7.04; 7.02 drawn over 120 (7.44, 7.80, 5.82) |
+| Latch 2.52/0.15, input 3.3/0.5 | latch pair share at ss | 6.59 drawn (7.57, 5.87, 6.22) | 6.67 drawn (7.64, 5.95, 6.32) | 5.86; 6.82 drawn over 120 (7.82, 6.09, 6.39) |
+
+A wider input pair raised the offset at fs and ss, where its larger gate couples more of the latch's fall onto the floating bitlines, so the pair was lengthened instead. At 0.5 um its threshold sigma is 3.2 mV, and with the 1.68 um latch a 10 mV gate offset moved the read's offset by 10.4 mV (input pair) and 3.4 mV (latch) at ss. The 2.52 um latch did better on the schematic at ss but worse on the drawn column at tt, fs, ff and sf (7.17 and 6.97 mV at ff and sf against 6.15 and 5.87), and was not kept. Its taller latch band lengthens the x lanes, but the cause of the difference was not isolated. A longer latch (0.84/0.3, threshold sigma 10.6 mV) gave 15.5 mV at tt on the schematic, because the weaker latch decides later, and the tail at 0.42 or 1.68 um or 0.5 um long did not help (8.73, 9.90 and 9.21 mV at ss with the 1.68 um latch).
+The kept design read 6.21 pJ in read_energy at tt (signoff sim, extracted columns) against 6.04 pJ before, within the tenth that a change may cost, with the sense amplifiers' own supply at 1.66 pJ against 1.50. critical_path at ss read 32 of 32 bits at 2.84 ns against 2.78 ns. The ss row takes 120 samples, as tt and fs do, because its 40-sample sigma of 7.44 mV is the nearest to the limit.
+
+**Offset follows the sae edge.**
+Symptom: the same bench gave 12.6 mV at tt over 40 samples with an inverter for the sae gate and 110 fF (sae 20% to 80% in 67 ps), 10.9 mV with an 80 ps edge and 7.5 mV with the macro's 89 ps edge.
+Cause: not isolated by a run of its own. The offset fell as the edge slowed, which fits a tail that is fully on before the input pair has pulled x_t and x_c apart.
+Fix: the bench drives sae through the control block's OAI21 gate and driver with 160 fF for the other 15 columns' sae gates and wire, which reproduces the 90 ps edge that split shows in the macro at tt.
