@@ -12,11 +12,11 @@ sense_offset: column sense amplifier input offset of one mismatch sample, as a r
 * -----------------------------------------------------------------------------
 
 * pull is the trial's cell current, from blb when positive and from bl when
-* negative, and prime pulls bl in a first read that leaves dout low. The
-* trial read starts at t0, once the sense amplifier's inner nodes have
+* negative, and prime pulls bl in a short first read that leaves dout low.
+* The trial read starts at t0, once the sense amplifier's inner nodes have
 * settled from the prime (they lift floating bitlines as they recharge).
 .param pull   = 0
-.param prime  = 30u
+.param prime  = 100u
 .param t0     = 3n
 .param csae   = 160f
 .param cpre   = 40f
@@ -29,7 +29,7 @@ vsup      vdd      0        {vdd}
 
 * The pre_n driver's size, released for the prime and 1 ns into the trial,
 * so the bitlines start from the column's own precharge and float.
-vpre      pre_src  0        pwl(0 {vdd} 0.05n {vdd} 0.1n 0 1.35n 0 1.4n {vdd}
+vpre      pre_src  0        pwl(0 {vdd} 0.05n {vdd} 0.1n 0 1.05n 0 1.1n {vdd}
 +                                 {t0+0.95n} {vdd} {t0+1n} 0)
 xpre_drv  pre_src  pre_n    vdd      0    inv  wn=3.36 wp=5.04
 cpre      pre_n    0        {cpre}
@@ -38,7 +38,7 @@ cpre      pre_n    0        {cpre}
 * Cell current
 * -----------------------------------------------------------------------------
 
-ibl       bl       0        pwl(0 0 0.15n 0 0.17n {prime} 0.4n {prime} 0.42n 0
+ibl       bl       0        pwl(0 0 0.15n 0 0.17n {prime} 0.25n {prime} 0.27n 0
 +                                 {t0+1.2n} 0 {t0+1.22n} {max(-pull, 0)} {t0+2.2n} {max(-pull, 0)} {t0+2.22n} 0)
 iblb      blb      0        pwl(0 0 {t0+1.2n} 0 {t0+1.22n} {max(pull, 0)} {t0+2.2n} {max(pull, 0)} {t0+2.22n} 0)
 
@@ -49,7 +49,7 @@ iblb      blb      0        pwl(0 0 {t0+1.2n} 0 {t0+1.22n} {max(pull, 0)} {t0+2.
 * The control block's sae gate and driver, from an edge like detect's, with
 * csae for the other 15 columns' sae gates and wire. sae then rises from 20%
 * to 80% in about 90 ps at tt, as it does in the macro.
-vsae      sae_src  0        pwl(0 0 0.4n 0 0.45n {vdd} 1.15n {vdd} 1.2n 0 {t0+2.22n} 0 {t0+2.45n} {vdd})
+vsae      sae_src  0        pwl(0 0 0.25n 0 0.3n {vdd} 0.9n {vdd} 0.95n 0 {t0+2.22n} 0 {t0+2.45n} {vdd})
 xsae_gate sae_src  0        vdd      sae_n    vdd  0    oai21  wn=5.04 wp=0.84
 xsae_drv  sae_n    sae      vdd      0    inv  wn=2.52 wp=16.8
 csae      sae      0        {csae}

@@ -486,9 +486,14 @@ Fix: latch nmos 1.68/0.15 and input pair 3.3/0.5. The attempts are listed below 
 | Latch 2.52/0.15, input 3.3/0.5 | latch pair share at ss | 6.59 drawn (7.57, 5.87, 6.22) | 6.67 drawn (7.64, 5.95, 6.32) | 5.86; 6.82 drawn over 120 (7.82, 6.09, 6.39) |
 
 A wider input pair raised the offset at fs and ss, where its larger gate couples more of the latch's fall onto the floating bitlines, so the pair was lengthened instead. At 0.5 um its threshold sigma is 3.2 mV, and with the 1.68 um latch a 10 mV gate offset moved the read's offset by 10.4 mV (input pair) and 3.4 mV (latch) at ss. The 2.52 um latch did better on the schematic at ss but worse on the drawn column at tt, fs, ff and sf (7.17 and 6.97 mV at ff and sf against 6.15 and 5.87), and was not kept. Its taller latch band lengthens the x lanes, but the cause of the difference was not isolated. A longer latch (0.84/0.3, threshold sigma 10.6 mV) gave 15.5 mV at tt on the schematic, because the weaker latch decides later, and the tail at 0.42 or 1.68 um or 0.5 um long did not help (8.73, 9.90 and 9.21 mV at ss with the 1.68 um latch).
-The kept design read 6.21 pJ in read_energy at tt (signoff sim, extracted columns) against 6.04 pJ before, within the tenth that a change may cost, with the sense amplifiers' own supply at 1.66 pJ against 1.50. critical_path at ss read 32 of 32 bits at 2.84 ns against 2.78 ns. The ss row takes 120 samples, as tt and fs do, because its 40-sample sigma of 7.44 mV is the nearest to the limit.
+The kept design read 6.21 pJ in read_energy at tt (signoff sim, extracted columns) against 6.04 pJ before, within the tenth that a change may cost, with the sense amplifiers' own supply at 1.66 pJ against 1.50. critical_path at ss read 32 of 32 bits at 2.84 ns against 2.78 ns. With the shorter first read of the final bench (below) the kept design gave 6.16 and 6.24 mV at tt and fs over 120 samples and 6.33, 6.19 and 5.77 mV at ss, ff and sf over 40 (signoff sim). At ss a sample's offset moved by up to 1.6 mV between the two benches (samples 1 to 8), where a near-balanced trial decides slowly, so the ss figure carries that spread: 7.44 mV over seeds 1 to 40 with the longer first read.
 
 **Offset follows the sae edge.**
 Symptom: the same bench gave 12.6 mV at tt over 40 samples with an inverter for the sae gate and 110 fF (sae 20% to 80% in 67 ps), 10.9 mV with an 80 ps edge and 7.5 mV with the macro's 89 ps edge.
 Cause: not isolated by a run of its own. The offset fell as the edge slowed, which fits a tail that is fully on before the input pair has pulled x_t and x_c apart.
 Fix: the bench drives sae through the control block's OAI21 gate and driver with 160 fF for the other 15 columns' sae gates and wire, which reproduces the 90 ps edge that split shows in the macro at tt.
+
+**Offset bench CPU.**
+Symptom: a sample of the read offset bench took 7.4 s of CPU at tt on the drawn column, and the rows need 400 samples in CI.
+Cause: each of the eight trials re-runs the first read that sets dout, and its slow 30 uA pull put 84 of the trial's 218 time points there.
+Fix: a first read with a 100 uA pull for 0.1 ns and a shorter sae pulse, 4.5 s a sample. The offsets of samples 1 to 8 at tt moved by 0.43 mV at most. Seven trials in place of eight took another 0.6 s off, but widened every offset by about 0.25 mV, and were not used.
