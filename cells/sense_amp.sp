@@ -24,15 +24,15 @@ xlat_pc   out_c    out_t    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 
 * Low-threshold latch nmos. With the bitlines near vdd the input pair works in
 * triode, and a standard-threshold latch pair set 0.55 of its own threshold
 * mismatch as input offset (22 mV sigma at 0.84/0.15); the lvt pair sets 0.38.
-* In a read this pair set half the offset's variance at 0.84 um, so it is
-* 1.68 um wide. At 2.52 um the drawn column's offset rose at four corners.
+* In a read this pair sets about half the offset's variance, so it is
+* 1.68 um wide (threshold sigma 11.9 mV against 17.7 mV at 0.84 um).
 xlat_nt   out_t    out_c    x_t      vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xlat_nc   out_c    out_t    x_c      vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Input pair on the bitlines. In a read the bitlines float, and the latch's
-* fall couples back onto them through this pair, so a wider pair lowered
-* the offset at tt and raised it at ss and fs. At 0.5 um its threshold
-* sigma is 3.2 mV against 5.1 mV at 0.3 um.
+* fall couples back onto them through this pair, so its area is taken in
+* length, not width: a wider pair raises the offset at ss and fs. At 0.5 um
+* its threshold sigma is 3.2 mV against 5.1 mV at 0.3 um.
 xin_t     x_t      bl       tail     vss  sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xin_c     x_c      blb      tail     vss  sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
 

@@ -22,9 +22,9 @@ abridge_in [ clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11
 * step marks
 * d_cosim posts a group's outputs at once when the step ends within its delay
 * of the group, and a second posting in the same step clears the first one's
-* change flags, so two groups of input changes in one step lost outputs. Each
-* input change therefore ends a step here. The ramps of 1 s keep the bridge's
-* own breakpoints out of every run, and its outputs drive nothing.
+* change flags, which drops those outputs. Each input change therefore ends a
+* step here. The ramps of 1 s keep the bridge's own breakpoints out of every
+* run, and its outputs drive nothing.
 amark [ q_clk q_rst_n q_cs q_we q_a0 q_a1 q_a2 q_a3 q_d0 q_d1 q_d2 q_d3 q_d4
 + q_d5 q_d6 q_d7 q_d8 q_d9 q_d10 q_d11 q_d12 q_d13 q_d14 q_d15 q_tm0 q_tm1
 + q_pre_n ]

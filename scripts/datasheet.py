@@ -255,6 +255,13 @@ def offset_rows(rows):
     return result
 
 
+def worst_offset(offsets):
+    """The largest offset sigma of offset_rows, with its corner and sample count."""
+    if not offsets:
+        raise DatasheetError("no offset to pick from")
+    return max(offsets, key=lambda row: row[1])
+
+
 # -----------------------------------------------------------------------------
 # Plots
 # -----------------------------------------------------------------------------
@@ -338,7 +345,7 @@ def document(macro, core, statuses, core_statuses, pending, run_name, plots, rac
     worst_access, worst_where = worst(macro, "access_time", largest=True)
     energy = value_at(macro, "read_energy")
     offsets = offset_rows(macro)
-    offset_corner, offset, offset_samples = max(offsets, key=lambda row: row[1])
+    offset_corner, offset, offset_samples = worst_offset(offsets)
     tcrit_sf, tcrit_sf_where = worst(macro, "write_tcrit", largest=True)
     tcrit_fs, tcrit_fs_where = worst(macro, "write_tcrit_fs", largest=True)
     margin = min(row[3] for row in splits)

@@ -46,12 +46,11 @@ def test_offset_at_every_corner_with_its_samples():
 
 
 def test_offset_worst_in_both_orders():
+    offsets = [("tt", 9.5, 120), ("ss", 7.4, 40), ("fs", 6.2, 120)]
     for order in (1, -1):
-        rows = macro_rows()
-        rows["sense_offset_read"] = [("tt, sigma of 120 samples", 9.5, "mV", "layout"),
-                                     ("fs, sigma of 120 samples", 6.2, "mV", "layout")][::order]
-        offsets = datasheet.offset_rows(rows)
-        assert max(offsets, key=lambda row: row[1])[0] == "tt"
+        assert datasheet.worst_offset(offsets[::order]) == ("tt", 9.5, 120)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst_offset([])
 
 
 def test_offset_missing_or_garbled_fails():

@@ -488,6 +488,16 @@ Fix: latch nmos 1.68/0.15 and input pair 3.3/0.5. The attempts are listed below 
 A wider input pair raised the offset at fs and ss, where its larger gate couples more of the latch's fall onto the floating bitlines, so the pair was lengthened instead. At 0.5 um its threshold sigma is 3.2 mV, and with the 1.68 um latch a 10 mV gate offset moved the read's offset by 10.4 mV (input pair) and 3.4 mV (latch) at ss. The 2.52 um latch did better on the schematic at ss but worse on the drawn column at tt, fs, ff and sf (7.17 and 6.97 mV at ff and sf against 6.15 and 5.87), and was not kept. Its taller latch band lengthens the x lanes, but the cause of the difference was not isolated. A longer latch (0.84/0.3, threshold sigma 10.6 mV) gave 15.5 mV at tt on the schematic, because the weaker latch decides later, and the tail at 0.42 or 1.68 um or 0.5 um long did not help (8.73, 9.90 and 9.21 mV at ss with the 1.68 um latch).
 The kept design read 6.21 pJ in read_energy at tt (signoff sim, extracted columns) against 6.04 pJ before, within the tenth that a change may cost, with the sense amplifiers' own supply at 1.66 pJ against 1.50. critical_path at ss read 32 of 32 bits at 2.84 ns against 2.78 ns. With the shorter first read of the final bench (below) the kept design gave 6.16 and 6.24 mV at tt and fs over 120 samples and 6.33, 6.19 and 5.77 mV at ss, ff and sf over 40 (signoff sim). At ss a sample's offset moved by up to 1.6 mV between the two benches (samples 1 to 8), where a near-balanced trial decides slowly, so the ss figure carries that spread: 7.44 mV over seeds 1 to 40 with the longer first read.
 
+**Local interconnect too close under the wider latch nmos.**
+Symptom: with the latch nmos at 1.68 um, Magic and KLayout both found four li.3 spacing faults (under 0.17 um) beside the latch band (signoff run of the core configuration, --only drc,lvs).
+Cause: the contact column of a 1.68 um strip carries five contacts, and its li ends 0.005 um past the diffusion, 0.165 um from the li of the cross-gate contacts below.
+Fix: the cross-gate contacts sit 0.35 um below the band in place of 0.3 um. DRC passes at 0.84, 1.68 and 2.52 um, and LVS at 1.68 and 2.52 um with the matching schematic.
+
+**Kit buffer outputs pulse at the start of a uic run.**
+Symptom: the first cosim_window run measured the clock buffer's edge at 0.7 ps and moved every source by -1.49 ns.
+Cause: under uic the kit buffers' inner nodes start at 0 V, so each output pulses once before it settles, and a measure of the first rising edge finds that pulse.
+Fix: every measure in cosim_window skips the first 5 ns.
+
 **Offset follows the sae edge.**
 Symptom: the same bench gave 12.6 mV at tt over 40 samples with an inverter for the sae gate and 110 fF (sae 20% to 80% in 67 ps), 10.9 mV with an 80 ps edge and 7.5 mV with the macro's 89 ps edge.
 Cause: not isolated by a run of its own. The offset fell as the edge slowed, which fits a tail that is fully on before the input pair has pulled x_t and x_c apart.
